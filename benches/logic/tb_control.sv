@@ -1,0 +1,460 @@
+`timescale 1ns/1ps
+
+module tb_control;
+
+    localparam real CLOCK_NS    = 40.0;
+    localparam int  PERIOD      = 625;
+    localparam int  MAX_CLOCKS  = 60000;
+    localparam int  SHOWN       = 40;     // failure messages printed
+    localparam real GAIN_STEP   = 64.0;   // divider step at the hold node, in ramp steps
+    localparam real FRONT_END   = 7.25;   // preamplifier offset, cancelled by the sampler
+    localparam real COMP_OFFSET = 0.3;    // keeps the ramp off exact ties with the sample
+
+    // DUT
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic [1:0] test_mode = 2'b00;
+    logic       comp = 1'b0;
+    logic       mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk;
+    logic       test_zero, test_sel, valid;
+    logic [7:0] code;
+    logic [1:0] code_mode;
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    control dut (.*);
+
+    // FAILURES AND UNKNOWNS
+    int failures = 0;
+    int unknowns = 0;
+    bit reset_seen = 1'b0;
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= SHOWN) $display("FAIL at %0t: %s", $time, message);
+    endtask
+
+    always @(clk) begin
+        if (rst_n === 1'b0) reset_seen = 1'b1;
+        // Icarus gets $isunknown of a concatenation wrong, so the reduction is used.
+        if (reset_seen && ^{mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk,
+                            test_zero, test_sel, valid, code, code_mode} === 1'bx) begin
+            unknowns++;
+            if (unknowns <= SHOWN) $display("UNKNOWN at %0t: an output is X or Z", $time);
+        end
+    end
+
+    // ANALOG MODEL
+    // The front end gives its offset plus the detector level in the on half
+    // and the divider step while test_sel is closed, all in ramp steps at the
+    // hold node. The sampler keeps on minus off, and the ramp starts 32 steps
+    // below the zero level and rises one step a clock. The decision after the
+    // first high one is forced low, as noise at the crossing can make it, to
+    // check that only the first high decision ends the count.
+    real detector = 0.0;
+    real off_level = 0.0;
+    real held = 0.0;
+    real ramp_start = 0.0;
+    int  highs = 0;               // high decisions in this conversion
+
+    function automatic real front_end();
+        if (test_zero) return FRONT_END;
+        return FRONT_END + (mod ? detector : 0.0) + (test_sel ? GAIN_STEP : 0.0);
+    endfunction
+
+    always @(posedge ramp_run) begin
+        ramp_start = $realtime;
+        highs = 0;
+    end
+
+    always @(posedge comp_clk) begin : decision
+        real ramp;
+        bit  above;
+        ramp = -32.0 + ($realtime - ramp_start) / CLOCK_NS;
+        above = ramp > held + COMP_OFFSET;
+        if (above) highs++;
+        comp <= #3 above && highs != 2;
+    end
+
+    // REFERENCE COUNT AND PAIRS
+    // index is the count the DUT must be in, -1 in reset. A pair starts at
+    // count 312 with the mode on test_mode at that edge, and is converted in
+    // the following period.
+    int  index = -1;
+    int  period = 0;
+    int  edges = 0;               // clock edges since release
+    bit  pair_started = 1'b0;
+    bit  [1:0] pair_mode = 2'b00;
+    bit  pair_off_taken = 1'b0;
+    bit  pair_on_taken = 1'b0;
+    real pair_detector = 0.0;
+    bit  convert_started = 1'b0;
+    bit  [1:0] convert_mode = 2'b00;
+    bit  convert_complete = 1'b0;
+    real convert_detector = 0.0;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            index = -1;
+            edges = 0;
+            pair_started = 1'b0;
+            convert_started = 1'b0;
+        end else begin
+            edges++;
+            index = (index < 0) ? 312 : (index + 1) % PERIOD;
+            if (index == 0) period++;
+            if (index == 312) begin
+                convert_started  = pair_started;
+                convert_mode     = pair_mode;
+                convert_complete = pair_off_taken && pair_on_taken;
+                convert_detector = pair_detector;
+                pair_started     = 1'b1;
+                pair_mode        = test_mode;
+                pair_off_taken   = 1'b0;
+                pair_on_taken    = 1'b0;
+            end
+        end
+
+    function automatic int expected_code(input bit [1:0] mode, input real level);
+        real sample;
+        int  steps;
+        sample = (mode == 2'b01) ? 0.0 : level + ((mode == 2'b10) ? GAIN_STEP : 0.0);
+        steps = int'($floor(sample + COMP_OFFSET)) + 32;
+        if (steps < 0) return 0;
+        if (steps > 255) return 255;
+        return steps;
+    endfunction
+
+    // SAMPLES
+    // Both samples of a pair must see the switches of the pair's own mode.
+    always @(negedge clamp) begin
+        #1;
+        if (rst_n && pair_started) begin
+            if (test_zero !== (pair_mode == 2'b01) || test_sel !== 1'b0 || mod !== 1'b0)
+                fail($sformatf("off sample in mode %b with mod %b test_zero %b test_sel %b",
+                               pair_mode, mod, test_zero, test_sel));
+            off_level = front_end();
+            pair_off_taken = 1'b1;
+        end
+    end
+
+    // Hold also opens on the first edge after release, which is no sample.
+    always @(negedge hold) begin
+        #1;
+        if (rst_n && edges > 1) begin
+            if (!pair_off_taken) fail("on sample without an off sample");
+            if (test_zero !== (pair_mode == 2'b01) || test_sel !== (pair_mode == 2'b10) || mod !== 1'b1)
+                fail($sformatf("on sample in mode %b with mod %b test_zero %b test_sel %b",
+                               pair_mode, mod, test_zero, test_sel));
+            held = front_end() - off_level;
+            pair_detector = detector;
+            pair_on_taken = 1'b1;
+        end
+    end
+
+    // CYCLE CHECKS
+    // Every output is compared with the timing table in the middle of the
+    // high phase of each clock.
+    int codes_checked = 0;
+    int codes_by_mode [4] = '{0, 0, 0, 0};
+    bit seen_code [256];
+    logic [7:0] code_before = 8'd0;
+    logic [1:0] code_mode_before = 2'b00;
+
+    function automatic logic [6:0] table_phases(input int count);
+        // mod clamp hold ramp_rst ramp_dn ramp_run comp_clk
+        if (count < 0) return 7'b0110000;
+        return {count <= 311,
+                count >= 312 && count <= 620,
+                count >= 572 || count <= 308,
+                count >= 4 && count <= 99,
+                count >= 100 && count <= 131,
+                count >= 313 && count <= 569,
+                count >= 314 && count <= 569};
+    endfunction
+
+    always @(posedge clk) begin
+        #10;
+        if (reset_seen) begin
+            if ({mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk} !== table_phases(index))
+                fail($sformatf("count %0d phases %b, table %b", index,
+                               {mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk}, table_phases(index)));
+
+            if (test_zero !== (pair_started && pair_mode == 2'b01)
+                || test_sel !== (pair_started && pair_mode == 2'b10 && index <= 311))
+                fail($sformatf("count %0d pair mode %b, test_zero %b test_sel %b",
+                               index, pair_mode, test_zero, test_sel));
+
+            if (valid !== (index == 570 && convert_started))
+                fail($sformatf("count %0d valid %b", index, valid));
+
+            if (!rst_n && (code !== 8'd0 || code_mode !== 2'b00))
+                fail($sformatf("code %0d code_mode %b in reset", code, code_mode));
+
+            if (valid === 1'b1) begin
+                codes_checked++;
+                if (!convert_complete)
+                    fail("valid code from an incomplete pair");
+                if (code_mode !== convert_mode)
+                    fail($sformatf("code_mode %b, pair sampled in mode %b", code_mode, convert_mode));
+                if (code !== expected_code(convert_mode, convert_detector))
+                    fail($sformatf("code %0d, expected %0d (mode %b, detector %0.1f)", code,
+                                   expected_code(convert_mode, convert_detector), convert_mode, convert_detector));
+                else begin
+                    seen_code[code] = 1'b1;
+                    codes_by_mode[code_mode]++;
+                end
+            end else if (rst_n && (code !== code_before || code_mode !== code_mode_before))
+                fail("code or code_mode changed without valid");
+
+            code_before = code;
+            code_mode_before = code_mode;
+        end
+    end
+
+    // PERIOD MEASUREMENT
+    // High clocks of each phase are counted between rising edges of mod,
+    // together with the first and last count of each phase.
+    int  relative = 0;
+    bit  measuring = 1'b0;
+    int  periods_measured = 0;
+    int  high [7];
+    int  first [7];
+    int  last [7];
+    int  pulses = 0;                 // comp_clk rising edges
+    int  pulses_outside = 0;         // comp_clk high while ramp_run is low
+    int  valid_at = -1;
+    bit  mod_before = 1'b0;
+
+    // high clocks, first and last count of each measured line
+    task automatic table_span(input int line, output int clocks, output int from, output int to);
+        case (line)
+            0: begin clocks = 312; from = 0;   to = 311; end
+            1: begin clocks = 309; from = 312; to = 620; end
+            2: begin clocks = 263; from = 309; to = 571; end
+            3: begin clocks = 96;  from = 4;   to = 99;  end
+            4: begin clocks = 32;  from = 100; to = 131; end
+            5: begin clocks = 257; from = 313; to = 569; end
+            default: begin clocks = 256; from = 314; to = 569; end
+        endcase
+    endtask
+
+    function automatic string line_name(input int line);
+        case (line)
+            0: return "mod";
+            1: return "clamp";
+            2: return "hold open";
+            3: return "ramp_rst";
+            4: return "ramp_dn";
+            5: return "ramp_run";
+            default: return "comp_clk";
+        endcase
+    endfunction
+
+    always @(posedge comp_clk) if (measuring) pulses++;
+
+    always @(posedge comp_clk) begin
+        if ($realtime - CLOCK_NS * $floor($realtime / CLOCK_NS) != CLOCK_NS / 2)
+            fail("comp_clk rose away from a clk rising edge");
+    end
+
+    always @(negedge comp_clk) begin
+        if (rst_n && $realtime - CLOCK_NS * $floor($realtime / CLOCK_NS) != 0.0)
+            fail("comp_clk fell away from a clk falling edge");
+    end
+
+    task automatic finish_period();
+        if (relative != PERIOD - 1)
+            fail($sformatf("mod period %0d clocks", relative + 1));
+        for (int line = 0; line < 7; line++) begin
+            int clocks, from, to;
+            table_span(line, clocks, from, to);
+            if (high[line] != clocks || first[line] != from || last[line] != to)
+                fail($sformatf("%s high for %0d clocks from %0d to %0d, table %0d from %0d to %0d",
+                               line_name(line), high[line], first[line], last[line], clocks, from, to));
+        end
+        if (pulses != 256 || last[6] - first[6] + 1 != 256 || pulses_outside != 0)
+            fail($sformatf("%0d comp_clk pulses over %0d clocks, %0d outside ramp_run",
+                           pulses, last[6] - first[6] + 1, pulses_outside));
+        if (valid_at != -1 && valid_at != 570)
+            fail($sformatf("valid at %0d after the mod rising edge", valid_at));
+        periods_measured++;
+    endtask
+
+    always @(posedge clk) begin : measure
+        logic [6:0] lines;
+        #10;
+        if (!rst_n) measuring = 1'b0;
+        else begin
+            lines = {mod, clamp, !hold, ramp_rst, ramp_dn, ramp_run, comp_clk};
+            if (mod && !mod_before) begin
+                if (measuring) finish_period();
+                measuring = 1'b1;
+                relative = 0;
+                pulses = 0;
+                pulses_outside = 0;
+                valid_at = -1;
+                for (int line = 0; line < 7; line++) begin
+                    high[line] = 0;
+                    first[line] = -1;
+                    last[line] = -1;
+                end
+            end else relative++;
+
+            if (measuring) begin
+                for (int line = 0; line < 7; line++)
+                    if (lines[6 - line]) begin
+                        high[line]++;
+                        if (first[line] < 0) first[line] = relative;
+                        last[line] = relative;
+                    end
+                if (comp_clk && !ramp_run) pulses_outside++;
+                if (valid) valid_at = relative;
+            end
+        end
+        mod_before = mod;
+    end
+
+    // RESET RELEASE
+    // After release the counter enters count 312, so the clamp opens on edge
+    // 310, mod rises on edge 314 and the first valid code comes on edge 884.
+    int first_clamp_open = 0;
+    int first_mod_rise = 0;
+    int first_valid = 0;
+    bit clamp_before = 1'b1;
+
+    always @(posedge clk) begin
+        #10;
+        if (!rst_n) begin
+            first_clamp_open = 0;
+            first_mod_rise = 0;
+            first_valid = 0;
+        end else begin
+            if (!clamp && clamp_before && first_clamp_open == 0) first_clamp_open = edges;
+            if (mod && first_mod_rise == 0) first_mod_rise = edges;
+            if (valid && first_valid == 0) first_valid = edges;
+        end
+        clamp_before = clamp;
+    end
+
+    task automatic check_release();
+        if (first_clamp_open != 310 || first_mod_rise != 314 || first_valid != 884)
+            fail($sformatf("after release the clamp opened on edge %0d, mod rose on %0d, first valid on %0d",
+                           first_clamp_open, first_mod_rise, first_valid));
+    endtask
+
+    task automatic check_reset_values();
+        if ({mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk, test_zero, test_sel, valid} !== 10'b0110000000
+            || code !== 8'd0 || code_mode !== 2'b00)
+            fail($sformatf("reset outputs %b code %0d code_mode %b",
+                           {mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk, test_zero, test_sel, valid},
+                           code, code_mode));
+    endtask
+
+    // SEQUENCE HELPERS
+    task automatic wait_count(input int count);
+        do @(negedge clk); while (index != count);
+    endtask
+
+    task automatic release_reset();
+        @(negedge clk);
+        #5 rst_n = 1'b1;
+        repeat (900) @(posedge clk);
+        #15 check_release();
+    endtask
+
+    // The first valid code in the new mode must come exactly one period after
+    // the change when it lands before count 312, and two periods after otherwise.
+    task automatic change_mode(input logic [1:0] mode, input int count);
+        int changed_in;
+        int due;
+        logic [1:0] old_mode;
+        wait_count(count);
+        old_mode = test_mode;
+        changed_in = period;
+        test_mode = mode;
+        due = changed_in + ((count <= 311) ? 1 : 2);
+        do begin
+            @(posedge valid);
+            #1;
+            if (period < due && code_mode !== old_mode)
+                fail($sformatf("code_mode %b in period %0d, old mode %b until period %0d",
+                               code_mode, period, old_mode, due));
+            if (period == due && code_mode !== mode)
+                fail($sformatf("code_mode %b in period %0d, new mode %b due", code_mode, period, mode));
+        end while (period < due);
+        repeat (PERIOD) @(posedge clk);
+    endtask
+
+    // Each level is converted once, in the period after it is set.
+    real levels [12] = '{95.0, 96.0, -31.0, -32.0, -40.0, -1000.0, 222.0, 223.0, 224.0, 300.0, 1000.0, 0.0};
+    int  wanted [9] = '{0, 1, 32, 52, 116, 127, 128, 254, 255};
+
+    task automatic convert_levels();
+        foreach (levels[step]) begin
+            wait_count(400);
+            detector = levels[step];
+        end
+        wait_count(600);
+    endtask
+
+    // SEQUENCE
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        #1 rst_n = 1'b0;
+
+        // reset with mode pins moving
+        repeat (3) @(negedge clk);
+        check_reset_values();
+        test_mode = 2'b01;
+        repeat (5) @(negedge clk);
+        test_mode = 2'b10;
+        repeat (5) @(negedge clk);
+        check_reset_values();
+        test_mode = 2'b00;
+
+        // release, zero code first
+        release_reset();
+
+        // mid scale and both ends
+        convert_levels();
+
+        // mode changes around the latch
+        detector = 20.0;
+        change_mode(2'b01, 400);
+        change_mode(2'b10, 100);
+        change_mode(2'b11, 571);
+        change_mode(2'b01, 311);
+        change_mode(2'b10, 312);
+        change_mode(2'b00, 300);
+
+        // reset during a conversion
+        wait_count(450);
+        @(posedge clk);
+        #5 rst_n = 1'b0;
+        #1 check_reset_values();
+        test_mode = 2'b10;
+        repeat (7) @(negedge clk);
+        check_reset_values();
+        release_reset();
+        repeat (2 * PERIOD) @(posedge clk);
+
+        // coverage
+        foreach (wanted[item])
+            if (!seen_code[wanted[item]]) fail($sformatf("code %0d never checked", wanted[item]));
+        for (int mode = 0; mode < 4; mode++)
+            if (codes_by_mode[mode] < 2) fail($sformatf("fewer than two codes checked in mode %0d", mode));
+        if (periods_measured < 20) fail($sformatf("only %0d full periods measured", periods_measured));
+
+        $display("tb_control: %0d periods measured, %0d codes checked", periods_measured, codes_checked);
+        $display("failures = %0d", failures);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+    initial begin
+        repeat (MAX_CLOCKS) @(posedge clk);
+        $fatal(1, "bench did not finish within %0d clocks", MAX_CLOCKS);
+    end
+
+endmodule

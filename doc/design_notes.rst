@@ -1,0 +1,95 @@
+Design notes
+============
+
+Failures met while the channel was brought up, each with its cause and the fix
+that is now in the design. Figures name the run that showed them.
+
+Ramp
+----
+
+Ramp current 25% high
+  The first ramp netlist made its 3:10 mirror ratio from one PMOS of 3.75 um
+  against one of 12.5 um. The ramp bench (``signoff sim signoff/channel.toml
+  ramp --corner tt``, schematic) read 1.52 mV a clock against 1.22 mV, and the
+  operating point showed 0.374 uA in place of 0.3 uA. Narrow-width threshold
+  shift differs between the two widths. The mirror is now built from equal
+  units (10 and 3 copies of the same 1.25/8 device) and reads 1.219 mV a clock.
+
+Steering switch out of headroom
+  The steering switches were minimum PMOS devices. A PMOS switch passing the
+  ramp's top (1.05 V) needs about 1 V of gate drive at slow_cold, which puts
+  the cascode's drain above what 1.62 V leaves it. Both steering paths are now
+  lvt transmission gates.
+
+Pre-discharge 4.5 codes too long
+  The matched sink first hung on a series switch, so its drain sat at ground
+  between discharges and jumped to the ramp level when RAMP_DN started. The
+  charge drawn at the jump and the drain's coupling into the mirror gate made
+  the ramp start 36.5 codes below VCMH at tt instead of 32. The sink now runs
+  on into VCMH between discharges and RAMP_DN only steers it, so its drain
+  never moves by more than the 40 mV of the discharge.
+
+Remaining start error
+  With the steered sink the start error was 0.27 code at slow_cold and 0.51
+  at tt. Two causes remained: charge injection of the 5.5 um reset gate (0.3 mV
+  on C_R) and the sink's drain sitting 0.2 V above the diode's (1.6% more
+  current at L = 8 um). The reset gate is now 1.5 um, which still gives 25
+  time constants in RAMP_RST at slow_cold, and the sink pair is 16 um long.
+  The ramp bench then reads 0.17 code at slow_cold, 0.37 at tt and 0.40 at
+  fast_hot.
+
+Channel
+-------
+
+Hold node follows the ramp
+  The first channel run read 67 codes for 4.0 mV at tt, although the held
+  step (77.45 mV) over the ramp step (1.205 mV a clock) gives 64.3. A probe of
+  the same run (step bench at tt, schematic) showed the hold node rising
+  during the conversion: 2.5 mV before the dark crossing, 5.4 mV before the
+  4.0 mV crossing, and about 0.12 of the ramp's movement after it. The ramp
+  drives the common source of the sense amplifier's input pair, which couples
+  onto the 1 pF hold node through the 160 fF gate-source capacitance of the
+  other input device. A large sample therefore reads 3.7% more codes than
+  its held step. The ramp capacitor was re-centred for 64 codes at tt with
+  this coupling taken in (sizing of the ramp), and the step bench then read
+  64. The coupling stays in the design as a gain term that the gain trim
+  removes; a smaller input pair would reduce it at the cost of offset.
+
+Preamplifier
+------------
+
+Second-stage tail noise
+  The first preamplifier split the second-stage tail in two, one on each
+  side of a single degeneration resistor. The tails' noise was then
+  differential and added 12 nV/rtHz at the input (noise bench at tt). The
+  second stage now has one shared tail with half the degeneration on each
+  side, so the tail's noise is common-mode.
+
+Table reading in the bias sizing
+  Linear interpolation of the drain current between table points put one
+  core device 18% above its simulated current. The sizing now interpolates
+  the logarithm of the current over the table's own gate voltages.
+
+Sense amplifier
+---------------
+
+Kickback onto the hold node
+  Without cascodes on the input pair, each StrongARM decision kicked the 1 pF
+  node by 12 mV at slow_cold and the +1 mV decision of the resolve bench came
+  out wrong. The input pair now has NMOS cascodes with their gates on VDD;
+  the kick is below 0.07 mV at slow_cold and 0.8 mV peak at fast_hot, gone
+  before the next decision.
+
+Input-stage outputs beyond the rails
+  At fast_hot the StrongARM pulled the input stage's outputs 0.8 V down and
+  up to 3.0 V. A 78 fF MIM capacitor on each output absorbs it. 200 fF was
+  too slow to settle in the 20 ns precharge.
+
+Latch history
+  With the NAND latch wired straight to the StrongARM outputs, the stored
+  state loaded the two outputs unequally and the last decision biased the
+  next. Two inverters now sit between each output and the latch.
+
+Cross-coupled pair offset
+  The first cross-coupled NMOS pair (1 um by 0.3 um) gave the StrongARM alone
+  7.5 mV offset sigma. It is now 3.92 um by 0.6 um.

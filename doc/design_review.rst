@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had no
+part in it and were given only the specification and the plan. They worked
+concrete cases through it by hand and with the kit's model files, and ran no
+simulation. The plan was fixed before the first circuit was written. A second
+reading of the plan and the specification brought cases 7 and 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - StrongARM kickback. A latch pair sized for 3 mV offset sigma draws
+       7 to 8 fC from each input at every decision at slow_cold. The 1 pF hold
+       node moves about 7 mV, so the zero code at slow_cold (1.09 mV a code
+       with the capacitors high) loses 6 to 7 codes of its 16, and a ramp
+       shared by 32 columns would take 23 to 26 mV a decision.
+     - major
+     - A continuous lvt input stage (gain 3 to 5, 10 uA) with equal loads
+       on both inputs sits ahead of the StrongARM. Offset sigma target 2 mV.
+     - ``zero_code`` (20 samples, slow_cold); ``sense_amp_resolve`` with
+       the amplifier driven from 1 pF and 11 pF sources
+   * - 2
+     - Bench lengths. With valid low for a whole period after reset and
+       after a mode change, the first valid code came at 47.8 us, after the end
+       of a 40 us zero bench, and the step and gain benches ran short.
+     - major
+     - Reset releases into count 312 with clamp and hold closed, so the first
+       valid code comes 35.3 us after release. test_mode is latched at count
+       312, so both samples of a pair share one mode. The gain bench reads
+       held samples and shares one dark pair.
+     - step, zero and gain benches run to a figure at every corner; logic
+       bench cases for reset release and for a mode change between pairs
+   * - 3
+     - Ramp reset at slow_cold. The 11.2 pF ramp returns from about 1.0 V to
+       VCMH in 8 clocks through a standard-threshold gate whose PMOS is off and
+       whose NMOS is 70 mV below threshold. The ramp starts about 200 mV high
+       and both codes read 0.
+     - major
+     - Clamp, hold and ramp-reset gates are lvt transmission gates sized at
+       slow_cold. RAMP_RST runs counts 4 to 99 and RAMP_DN 100 to 131.
+     - ``step_code`` and ``zero_code`` at slow_cold; ``ramp_start`` (ramp
+       bench, start against VCMH minus 32 codes, at most 0.25 code)
+   * - 4
+     - Divider ratio. A single 1 kOhm R_bot unit has about 1.4% ratio sigma,
+       so a die at 1.5 sigma misses the 2% gain row on the divider alone. The
+       gain row runs without mismatch and would not show it.
+     - major
+     - R_bot is a 4 by 4 series-parallel array of the R_top unit, units at
+       least 2.85 um wide, interdigitated. Ratio sigma about 0.15%.
+     - ``test_gain_match`` at every corner; ``make gain-mismatch`` runs the
+       gain bench on 20 fixed-seed mismatch samples and records the result
+   * - 5
+     - Gain-test current. The divider draws 4 uA in the on half, not 8. In the
+       32-column array, 128 uA through a 100 Ohm VCMI source drops 12.8 mV in
+       the on half only, and the test step reads 3.2% low.
+     - minor
+     - The array's VCMI source must stay under 15 Ohm at 40 kHz (datasheet
+       pin table).
+     - the gain bench feeds VCMI through 100 Ohm
+   * - 6
+     - VCMH at 0.5 V. The ramp then starts at 0.465 V at slow_cold, below the
+       lvt threshold, and the latch needs about 13 ns.
+     - minor
+     - The channel runs at VCMH 0.75 V and supports 0.7 to 0.8 V. The input
+       stage also lifts the StrongARM's common mode.
+     - resolve bench at the lowest input level (0.665 V) at slow_cold
+   * - 7
+     - Gain trim and VCMI. The test step is (TEST_IN - VCMI)/100. If VCMI is
+       1% low (0.891 V) and the tester applies the nominal 0.500 V, the step is
+       3.91 mV and the stored gain trim is 2.25% low, while the gain row, whose
+       bench knows VCMI, still passes.
+     - major
+     - The tester measures VCMI at its pin and sets TEST_IN 400 mV below the
+       measured value. The rule goes into the trim procedure and the datasheet.
+     - ``test_gain_vcmi_low`` (gain bench with VCMI at 0.891 V and TEST_IN
+       following it); the trim procedure is not built yet
+   * - 8
+     - Codes after a test_mode change. A change at count 400 leaves the next
+       two valid codes in the old mode; a change at count 100 or 571 leaves
+       one. Nothing showed the mode of a code, so a tester taking the next
+       valid code after a change stores a gain trim near zero.
+     - major
+     - The control outputs code_mode, the mode in which the pair of each code
+       was sampled, loaded with the code at count 570.
+     - logic bench (code_mode of every code after changes at several counts)

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Ramp generator sizes: cascoded PMOS source from IBIAS, steering, reset gate, matched NMOS sink, C_R."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sizing.common import delay, device, junctions, round_to_grid  # noqa: E402
+
+# TARGETS
+I_BIAS = 1e-6            # bench bias current into IBIAS
+RATIO = 0.3              # ramp current over IBIAS
+CLOCK = 40e-9            # one code
+CODES = 64               # for the 4.0 mV step at tt
+HELD_STEP = 77.45e-3     # hold-node step for 4.0 mV, step bench at tt (schematic)
+# The hold node follows the ramp through the comparator's common source, so a large sample
+# reads 3.7% more codes than its held step; step bench at tt (schematic), dark against 4.0 mV.
+HOLD_CREEP = 0.037
+LSB = HELD_STEP * (1 + HOLD_CREEP) / CODES
+C_PARASITIC = 190e-15    # sense amplifier input (150 fF) and the ramp wires
+VSD_MIRROR = 0.25        # drain-source voltage that the resistor leaves the mirror
+UNIT_CURRENT = 0.1e-6    # PMOS mirror unit
+GM_ID_MIRROR = 12
+L_MIRROR = 8
+L_CASCODE = 1
+GM_ID_CASCODE = 16
+SINK_W, SINK_L = 8, 16   # 128 um2 for 1% sigma; long, as the sink's drain sits 0.2 V above the diode's
+STEER_W = 1              # lvt transmission gates; the ramp top is out of reach of a PMOS switch at slow_cold
+RESET_TAU = 150e-9       # reset gate with C_R at slow_cold, VCMH 0.8 V worst; 96 clocks leave 25 tau
+MIM_DENSITY = 2e-15      # F/um2, the kit's nominal
+MIM_GROW = 0.15          # um added to each side by the kit's model
+
+
+def mim_side(capacitance, pieces=1):
+    """Side of a square cap_mim_m3_1 giving this capacitance in that many equal pieces."""
+    return round_to_grid(math.sqrt(capacitance / pieces / MIM_DENSITY) - MIM_GROW)
+
+
+def width_for(table, current, gm_id, length, vds):
+    return current / float(table.look_up("ID_W", GM_ID=gm_id, L=length, VDS=vds))
+
+
+def vsg(table, current, width, length, vds):
+    """Gate drive that makes this current, from the table's ID over VGS."""
+    gates = np.arange(0.2, 1.6, 0.002)
+    currents = np.ravel(table.look_up("ID", VGS=gates, L=length, VDS=vds)) * width / table["W"]
+    return float(np.interp(current, currents, gates))
+
+
+def sizes():
+    pmos = device("pfet_01v8", "tt")
+    unit_w = round_to_grid(width_for(pmos, UNIT_CURRENT, GM_ID_MIRROR, L_MIRROR, VSD_MIRROR))
+    units_ref = round(I_BIAS / UNIT_CURRENT)
+    units_out = round(RATIO * I_BIAS / UNIT_CURRENT)
+    cascode_unit_w = round_to_grid(width_for(pmos, UNIT_CURRENT, GM_ID_CASCODE, L_CASCODE, 0.5))
+
+    # the resistor drops the cascode gates below the mirror gates by VSD_MIRROR less the gate drive difference
+    vsg_mirror = vsg(pmos, UNIT_CURRENT, unit_w, L_MIRROR, VSD_MIRROR)
+    vsg_cascode = vsg(pmos, UNIT_CURRENT, cascode_unit_w, L_CASCODE, 0.5)
+    shift = VSD_MIRROR - (vsg_mirror - vsg_cascode)
+    resistance = shift / I_BIAS
+    res_w = 0.69
+    sheet = 325.0
+    res_l = round_to_grid(resistance / sheet * res_w - 0.247)
+
+    lvt = delay("slow_cold")
+    tg_ohm_um = float(np.interp(0.8, lvt["pass_v"], lvt["tg_ohm_um"]))
+    c_total = RATIO * I_BIAS * CLOCK / LSB
+    reset_w = round_to_grid(math.ceil(tg_ohm_um * c_total / RESET_TAU * 2) / 2)
+    c_mim = c_total - C_PARASITIC
+    side = mim_side(c_mim, 2)
+
+    def mos(width, length, copies=1):
+        return {"w": width, "l": length} | junctions(width) | ({"m": copies} if copies > 1 else {})
+
+    return {
+        "xref": mos(unit_w, L_MIRROR, units_ref),
+        "xrefc": mos(cascode_unit_w, L_CASCODE, units_ref),
+        "xsrc": mos(unit_w, L_MIRROR, units_out),
+        "xsrcc": mos(cascode_unit_w, L_CASCODE, units_out),
+        "xrshift": {"w": res_w, "l": res_l},
+        "xsteern": mos(STEER_W, 0.15),
+        "xsteerp": mos(STEER_W, 0.35),
+        "xdumpn": mos(STEER_W, 0.15),
+        "xdumpp": mos(STEER_W, 0.35),
+        "xdiode": mos(SINK_W, SINK_L),
+        "xsink": mos(SINK_W, SINK_L),
+        "xdn": mos(0.42, 0.15),
+        "xpark": mos(0.42, 0.15),
+        "xrstn": mos(reset_w, 0.15),
+        "xrstp": mos(reset_w, 0.35),
+        "xcr1": {"w": side, "l": side},
+        "xcr2": {"w": side, "l": side},
+    }
+
+
+def main():
+    for name, values in sizes().items():
+        print(f"{name:8s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

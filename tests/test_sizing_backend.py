@@ -1,0 +1,18 @@
+import pytest
+
+from sizing import common, drivers, ramp, sampler
+
+
+@pytest.mark.parametrize("block, module", [("ramp", ramp), ("sampler", sampler), ("drivers", drivers)])
+def test_netlist_carries_the_sizing(block, module):
+    wrong = common.compare(module.sizes(), common.CIRCUITS / f"{block}.spice", block)
+    assert wrong == []
+
+
+def test_ramp_current_and_capacitor_give_the_step():
+    values = ramp.sizes()
+    side = values["xcr1"]["w"]
+    capacitance = 2 * ramp.MIM_DENSITY * (side + ramp.MIM_GROW) ** 2 + ramp.C_PARASITIC
+    step = ramp.RATIO * ramp.I_BIAS * ramp.CLOCK / capacitance
+    assert step == pytest.approx(ramp.LSB, rel=0.005)
+    assert values["xsrc"]["m"] / values["xref"]["m"] == pytest.approx(ramp.RATIO)

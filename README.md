@@ -1,0 +1,93 @@
+# nahfeld-readout
+
+nahfeld-readout is the column read channel of a room-temperature terahertz line camera on SKY130
+(1.62 to 1.98 V, -40 to 85 C). It digitises the DC response of an antenna-coupled cold-FET
+detector, whose source is chopped at 40 kHz, into one 8-bit code per 25 us modulation period.
+A two-stage resistively loaded preamplifier raises the detector step, a correlated double
+sampler locked to the chop stores the source-off level and holds the difference, and a
+single-slope ramp with a StrongARM sense amplifier converts the held sample during the next
+half period. The control logic is SystemVerilog and runs inside the transistor benches through
+ngspice's d_cosim.
+
+```
+           VCMI   TEST_IN                              VCMH                  VCMH  IBIAS
+             |      |                                   |                      |     |
+ detector  +-v------v--+   IN/INN  +---------+  OUTP  +-v-------+   H    +-----v-----v-+
+ 10 kOhm ->| input_mux |---------->| preamp  |------->| sampler |------->|             |
+           | 1:100 div |           | 2 pairs | OUTN   | Cs  Ch  |        | sense_amp   |--> COMP
+           +-----------+           | 34 dB   |---+    +---------+  RAMP  | input stage |
+                 ^                 +----^----+   +--> dummy sampler +--->| StrongARM   |
+                 |                      | VBN                       |    | SR latch    |
+                 |                 +----+----+                 +----+--+ +------^------+
+                 |                 |  bias   |---------------->| ramp  |        |
+                 |                 | const-gm|   VBN           | C_R   |        |
+                 |                 +---------+                 +---^---+        |
+                 |  zero, sel           clamp, hold                | rst dn run | clk
+           +-----+------------------------+------------------------+------------+--+
+           |                          drivers (complementary)                      |
+           +------------------------------------^---------------------------------+
+                                                |  phases, 25 MHz
+                                      +---------+---------+
+                        comp -------->| control.sv        |--> code[7:0], valid, code_mode
+                                      | 625 clocks/period |--> mod (40 kHz source chop)
+                                      +-------------------+
+```
+
+## Results
+
+All figures below are transistor-level schematic simulations (no layout is drawn yet), with the
+control acting through d_cosim. Each names the run that made it.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| 4.0 mV step, typical | 58 to 70 codes | 64 | `signoff sim signoff/channel.toml step --corner tt` |
+| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | `signoff sim signoff/channel.toml step --corner slow_cold,fast_hot` |
+| Channel power, tt, bench bias excluded | at most 220 uW | 106.4 uW | step bench at tt |
+| Input-referred noise at 40 kHz | at most 35 nV/rtHz | 21.3 worst (slow_cold, 85 C) | `signoff sim signoff/channel.toml noise` (.noise estimate) |
+| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | noise bench at tt, 27 C |
+| Zero code before trim, slow_cold | 16 to 48 | 28 to 32 in 4 samples | `signoff sim signoff/channel.toml zero --samples 4` |
+| Sense amplifier resolves 1 mV beyond offset, slow_cold | at most 10 ns | 1.55 to 1.76 ns in 50 samples | `signoff sim signoff/channel.toml resolve --corner slow_cold` |
+| Gain test against detector gain | at most 2% | 0.37 to 0.42% | `signoff sim signoff/channel.toml gain` at the three corners |
+| Bias start-up current | at least 1 uA | 1.8 uA (slow_cold) | `signoff sim signoff/channel.toml startup` |
+| Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | startup bench |
+| Ramp start against VCMH minus 32 codes, slow_cold | at most 0.25 code | 0.17 | `signoff sim signoff/channel.toml ramp` |
+| Logic bench failures and unknowns | 0 | 0 and 0 | `signoff sim signoff/channel.toml logic` |
+
+The sign-off of record is the last CI run of `signoff run signoff/channel.toml`. Rows that are
+not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, required. Its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 (with d_cosim and Icarus support) | every bench |
+| Icarus Verilog 13 | the control in d_cosim and the logic bench |
+| Yosys with read_slang | synthesis check of the control |
+| SKY130A under `$PDK_ROOT` | device models |
+| Python 3 with the packages in `requirements.txt` | sizing scripts, tables and tests; pygmid's `Lookup` reads the gm/ID tables |
+
+## Use
+
+```
+make          # builds the control and runs the channel at typical, printing its results
+make test     # the CI run: installs, builds, tests and runs the sign-off (.ci/run)
+```
+
+Other targets: `make tables` sweeps the kit's devices into `build/tables/` (gm/ID tables for
+pygmid and inverter and transmission-gate delay tables), `make sizing` prints every block's
+sizes from those tables, `make logic` runs the logic bench, and `make gain-mismatch` runs the
+gain bench over 20 fixed-seed mismatch samples and records the result in
+`runs/gain_mismatch.txt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the channel top |
+| `rtl/` | the control and its d_cosim wrapper |
+| `benches/` | ngspice decks named as the figures they print, and the logic bench |
+| `sizing/` | table sweeps and one sizing script a block |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | project tests (pytest); `tests/cases/` holds inputs the project writes |
+| `doc/` | design review and design notes |
