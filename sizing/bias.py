@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import device, junctions, round_to_grid  # noqa: E402
+from sizing.common import device, junctions, round_to_grid, show  # noqa: E402
 
 # UNIT SHARED BY EVERY TAIL
 UNIT_W, UNIT_L = 2.0, 2.0
@@ -177,8 +177,7 @@ def main():
     print(f"mirror {pmos['width']:g} um, VSG {pmos['vsg']:.3f} V at tt, {mirror('slow_cold')['vsg']:.3f} V at slow_cold")
     print(f"start-up pull-up {pull_leak() * 1e9:.1f} nA at fast_hot")
     print(f"supply {3 * UNIT_CURRENT * 1e6:.1f} uA in core and output branch")
-    for name, values in sizes().items():
-        print(f"{name:10s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    show(sizes())
     return 0
 
 

@@ -51,6 +51,13 @@ def round_to_grid(value, grid=0.01):
     return round(round(value / grid) * grid, 4)
 
 
+def show(table):
+    """Print a sizing script's {instance: {param: value}} one instance a line."""
+    width = max(map(len, table)) + 2
+    for name, values in table.items():
+        print(f"{name:{width}s}" + " ".join(f"{key}={value:g}" for key, value in values.items()))
+
+
 # NETLIST SIZES
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sizing.bias import (FINGER, RESISTOR_W, UNIT_CURRENT, UNIT_L, UNIT_W, density_for, gate_voltage,  # noqa: E402
                          mosfet, resistor_length, unit_gate)
-from sizing.common import device, junctions  # noqa: E402
+from sizing.common import device, junctions, show  # noqa: E402
 from sizing.ramp import mim_side  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -181,8 +181,7 @@ def main():
     for name, value in budget.items():
         print(f"noise {name:8s} {value * 1e9:5.1f} nV/rtHz")
     print(f"noise total    {math.sqrt(sum(value**2 for value in budget.values())) * 1e9:5.1f} nV/rtHz, before R_bot and bias")
-    for name, values in sizes().items():
-        print(f"{name:8s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    show(sizes())
     return 0
 
 

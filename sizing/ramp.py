@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, device, junctions, round_to_grid  # noqa: E402
+from sizing.common import delay, device, junctions, round_to_grid, show  # noqa: E402
 
 # TARGETS
 I_BIAS = 1e-6            # bench bias current into IBIAS
@@ -98,8 +98,7 @@ def sizes():
 
 
 def main():
-    for name, values in sizes().items():
-        print(f"{name:8s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    show(sizes())
     return 0
 
 

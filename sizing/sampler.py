@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, junctions, round_to_grid  # noqa: E402
+from sizing.common import delay, junctions, round_to_grid, show  # noqa: E402
 from sizing.ramp import mim_side  # noqa: E402
 
 # TARGETS
@@ -48,8 +48,7 @@ def sampling_ratio(x_parasitic=X_WIRE):
 
 
 def main():
-    for name, values in sizes().items():
-        print(f"{name:8s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    show(sizes())
     print(f"ratio    {sampling_ratio():.4f} with {X_WIRE * 1e15:.0f} fF of wiring on X")
     return 0
 
