@@ -61,13 +61,14 @@ Preamplifier
 Second-stage tail noise
   The first preamplifier split the second-stage tail in two, one on each
   side of a single degeneration resistor. The tails' noise was then
-  differential and added 12 nV/rtHz at the input (noise bench at tt). The
+  differential and added 12 nV/rtHz at the input (noise bench at tt,
+  schematic). The
   second stage now has one shared tail with half the degeneration on each
   side, so the tail's noise is common-mode.
 
 Table reading in the bias sizing
   Linear interpolation of the drain current between table points put one
-  core device 18% above its simulated current. The sizing now interpolates
+  core device 18% above its current in an operating point of the schematic. The sizing now interpolates
   the logarithm of the current over the table's own gate voltages.
 
 Sense amplifier
@@ -76,13 +77,13 @@ Sense amplifier
 Kickback onto the hold node
   Without cascodes on the input pair, each StrongARM decision kicked the 1 pF
   node by 12 mV at slow_cold and the +1 mV decision of the resolve bench came
-  out wrong. The input pair now has NMOS cascodes with their gates on VDD;
+  out wrong (resolve bench run by hand on the schematic at slow_cold). The input pair now has NMOS cascodes with their gates on VDD;
   the kick is below 0.07 mV at slow_cold and 0.8 mV peak at fast_hot, gone
-  before the next decision.
+  before the next decision (the same bench, schematic).
 
 Input-stage outputs beyond the rails
   At fast_hot the StrongARM pulled the input stage's outputs 0.8 V down and
-  up to 3.0 V. A 78 fF MIM capacitor on each output absorbs it. 200 fF was
+  up to 3.0 V (resolve bench run by hand on the schematic). A 78 fF MIM capacitor on each output absorbs it. 200 fF was
   too slow to settle in the 20 ns precharge.
 
 Latch history
@@ -92,4 +93,4 @@ Latch history
 
 Cross-coupled pair offset
   The first cross-coupled NMOS pair (1 um by 0.3 um) gave the StrongARM alone
-  7.5 mV offset sigma. It is now 3.92 um by 0.6 um.
+  7.5 mV offset sigma in a mismatch run of the StrongARM alone (schematic). It is now 3.92 um by 0.6 um.

@@ -35,26 +35,29 @@ ngspice's d_cosim.
 
 ## Results
 
-All figures below are transistor-level schematic simulations (no layout is drawn yet), with the
-control acting through d_cosim. Each names the run that made it.
+All figures are from transistor-level schematics (no block is drawn yet), with the control
+acting through d_cosim. They come from one CI run of `signoff run signoff/channel.toml` on a
+clean clone of commit 97365cf (verdict SIGNOFF OPEN, with the open rows in `signoff/pending`),
+except where the table names another run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| 4.0 mV step, typical | 58 to 70 codes | 64 | `signoff sim signoff/channel.toml step --corner tt` |
-| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | `signoff sim signoff/channel.toml step --corner slow_cold,fast_hot` |
-| Channel power, tt, bench bias excluded | at most 220 uW | 106.4 uW | step bench at tt |
-| Input-referred noise at 40 kHz | at most 35 nV/rtHz | 21.3 worst (slow_cold, 85 C) | `signoff sim signoff/channel.toml noise` (.noise estimate) |
-| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | noise bench at tt, 27 C |
-| Zero code before trim, slow_cold | 16 to 48 | 28 to 32 in 4 samples | `signoff sim signoff/channel.toml zero --samples 4` |
-| Sense amplifier resolves 1 mV beyond offset, slow_cold | at most 10 ns | 1.55 to 1.76 ns in 50 samples | `signoff sim signoff/channel.toml resolve --corner slow_cold` |
-| Gain test against detector gain | at most 2% | 0.37 to 0.42% | `signoff sim signoff/channel.toml gain` at the three corners |
-| Bias start-up current | at least 1 uA | 1.8 uA (slow_cold) | `signoff sim signoff/channel.toml startup` |
-| Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | startup bench |
-| Ramp start against VCMH minus 32 codes, slow_cold | at most 0.25 code | 0.17 | `signoff sim signoff/channel.toml ramp` |
-| Logic bench failures and unknowns | 0 | 0 and 0 | `signoff sim signoff/channel.toml logic` |
-
-The sign-off of record is the last CI run of `signoff run signoff/channel.toml`. Rows that are
-not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
+| 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt |
+| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | CI, step bench |
+| Channel power, tt, bench bias excluded | at most 220 uW | 106.4 uW | CI, step bench at tt |
+| Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) |
+| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench |
+| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 25 to 32 | CI, zero bench (schematic sense amplifier and sampler) |
+| Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 1.55 to 1.76 ns | CI, resolve bench (schematic) |
+| Gain test against detector gain | at most 2% | 0.37 to 0.42% | CI, gain bench |
+| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.66% | `make gain-mismatch`, recorded in `runs/gain_mismatch.txt` |
+| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench |
+| Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench |
+| Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench |
+| Ramp start against VCMH minus 32 codes, slow_cold | at most 0.25 code | 0.17 | CI, ramp bench |
+| Logic bench failures and unknowns | 0 | 0 and 0 | CI, logic bench (Icarus) |
+| Model against transistors | at most 2 codes | not built | pending |
+| Control through the OpenROAD flow | no negative slack, no violation | not built | pending |
 
 ## Tools
 
