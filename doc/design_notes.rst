@@ -94,3 +94,19 @@ Latch history
 Cross-coupled pair offset
   The first cross-coupled NMOS pair (1 um by 0.3 um) gave the StrongARM alone
   7.5 mV offset sigma in a mismatch run of the StrongARM alone (schematic). It is now 3.92 um by 0.6 um.
+
+Known limits of the first cut
+-----------------------------
+
+- The bias draws 7.5 uA against the 5 uA of the power budget. A low-density
+  core with an output branch into the unit held the preamplifier gain flattest
+  over the corners (noise bench, schematic). Channel power is still 106.4 uW
+  at tt (CI run, step bench, schematic).
+- The sense amplifier takes about 15 uA at 25 MHz and tt, against about 12 uA
+  in the budget (resolve bench run by hand, schematic).
+- In 10 mismatch samples at tt the preamplifier's single-ended gain ranged from
+  23.2 to 26.1, sigma 3.7% (noise bench run by hand, schematic). It comes
+  mostly from the single reference unit of the bias and the core's threshold
+  mismatch, and the gain trim removes it. No row holds it.
+- The ramp starts 0.37 code off at tt and 0.40 at fast_hot, against 0.17 at
+  slow_cold where the plan sets 0.25 (ramp bench, schematic).
