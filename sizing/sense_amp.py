@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, device, junctions, round_to_grid  # noqa: E402
+from sizing.common import delay, device, junctions, round_to_grid, show  # noqa: E402
 
 # OPERATING POINT
 LOWEST_INPUT = 0.665     # VCMH 0.7 V less 35 mV
@@ -280,8 +280,7 @@ def main():
     side = output_capacitor(stage["load_l"], latch)
     print(f"output caps  {MIM_DENSITY * (side + MIM_GROW) ** 2 * 1e15:.0f} fF each")
     print(f"output       {output_delay(10):.2f} ns into 10 fF at slow_cold")
-    for name, values in sizes(stage, latch).items():
-        print(f"{name:10s} " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    show(sizes(stage, latch))
     return 0
 
 
