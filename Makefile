@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing test gain-mismatch clean
+.PHONY: all typical tables sizing layout test gain-mismatch clean
 
 all: typical
 
@@ -21,6 +21,19 @@ tables: build/tables/delay_tt.json
 
 sizing: tables
 	@for block in $(BLOCKS); do echo "== $$block"; $(PYTHON) sizing/$$block.py || exit 1; done
+
+# LAYOUT
+# Each block's Magic script runs in its own folder under build/layout and writes build/layout/CELL.gds.
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = sense_amp sampler
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl </dev/null >../$*.log 2>&1 \
+	    || { tail -20 ../$*.log; exit 1; }
+	test -s build/layout/$*.gds
 
 # RECORDED RUNS
 # gain bench over 20 fixed-seed mismatch samples at tt, for the divider ratio

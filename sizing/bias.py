@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import device, junctions, round_to_grid, show  # noqa: E402
-
-# UNIT SHARED BY EVERY TAIL
-UNIT_W, UNIT_L = 2.0, 2.0
-UNIT_CURRENT = 2.5e-6
+from sizing.common import (FINGER, RESISTOR_W, UNIT_CURRENT, UNIT_L, UNIT_W, density_for, device,  # noqa: E402
+                           gate_voltage, mosfet, resistor_length, show, unit_gate)
 
 # TARGETS
 RATIO = 8                # M2 over M1, so R_B carries nUT ln 8
@@ -20,98 +14,16 @@ CASCODE_L = 1.0          # lvt, to leave the core drains above 4 UT
 CASCODE_FINGERS = 8
 MIRROR_L = 8.0
 MIRROR_GM_ID = 8.5
-FINGER = 5.0             # every finger as wide as the tables' device, so the tables hold exactly
 KICK_W, KICK_L = 1.0, 1.0
 PULL_W, PULL_L = 0.42, 20.0   # the kit's longest pfet, its leak scaled from the tables' L=8
 PULL_STACK = 2
-
-# RES_HIGH_PO, FROM THE KIT'S MODEL
-RESISTOR_W = 2.85
-HEAD_OHM_UM = 345.8312   # both contact heads together, over the width plus 0.156 um
-SHEET_OHM = 325.0
-LENGTH_GROW = 0.247
-WIDTH_SHRINK = 0.001
-TC1, TC2, TNOM = 0.514e-3, 1.22e-6, 30.0
-CORNER_FACTORS = {"typ": (1.0, 1.0), "high": (370.0 / 325.0, 1.125), "low": (277.0 / 325.0, 0.875)}
-
-
-def resistance(width, length, corner="typ", temp=27.0):
-    sheet, head = CORNER_FACTORS[corner]
-    weff = width - WIDTH_SHRINK
-    body = SHEET_OHM * sheet * (length + LENGTH_GROW) / weff
-    drift = 1 + TC1 * (temp - TNOM) + TC2 * (temp - TNOM) ** 2
-    return HEAD_OHM_UM * head / (weff + 0.1558) + body * drift
-
-
-def resistor_length(ohms, width=RESISTOR_W, temp=27.0):
-    head = resistance(width, -LENGTH_GROW, temp=temp)
-    per_um = resistance(width, 1 - LENGTH_GROW, temp=temp) - head
-    if ohms <= head:
-        raise ValueError(f"{ohms:.0f} Ohm is below the contact heads of a {width} um resistor")
-    return round_to_grid((ohms - head) / per_um - LENGTH_GROW)
-
-
-# TABLE LOOKUPS
-def _bracket(grid, value, name):
-    if not grid[0] <= value <= grid[-1]:
-        raise ValueError(f"{name} = {value:.3g} lies outside the table")
-    upper = min(int(np.searchsorted(grid, value)), len(grid) - 1)
-    lower = max(upper - 1, 0)
-    share = 0.0 if upper == lower else (value - grid[lower]) / (grid[upper] - grid[lower])
-    return (lower, 1 - share), (upper, share)
-
-
-def gate_voltage(table, density, length, vds, vsb=0.0):
-    """VGS that drives this drain current a um.
-
-    ID is exponential in VGS and VSB in weak inversion, so the table is read on its own points:
-    log(ID) against VGS at the four VDS and VSB points around the bias, then VGS between them.
-    """
-    lengths = table["L"]
-    if not np.any(np.isclose(lengths, length)):
-        raise ValueError(f"L = {length} is not a table length")
-    current = table["ID"][int(np.argmin(abs(lengths - length)))] / table["W"]
-    grid = table["VGS"]
-    vgs = 0.0
-    for drain, drain_share in _bracket(table["VDS"], vds, "VDS"):
-        for body, body_share in _bracket(table["VSB"], vsb, "VSB"):
-            values = current[:, drain, body]
-            keep = values > 0
-            if not keep.any() or not values[keep].min() < density < values[keep].max():
-                raise ValueError(f"{density * 1e6:.3g} uA/um lies outside the table at L={length}")
-            vgs += drain_share * body_share * float(np.interp(math.log(density), np.log(values[keep]), grid[keep]))
-    return vgs
-
-
-def density_for(table, gm_id, length, vds, vsb=0.0):
-    grid = table["VGS"]
-    ratios = np.atleast_1d(table.look_up("GM_ID", VGS=grid, VDS=vds, VSB=vsb, L=length))
-    peak = int(np.argmax(ratios))
-    if gm_id > ratios[peak]:
-        raise ValueError(f"gm/ID {gm_id} is beyond the table's {ratios[peak]:.1f} at L={length}")
-    falling = ratios[peak:]
-    vgs = float(np.interp(-gm_id, -falling, grid[peak:]))
-    return float(table.look_up("ID_W", VGS=vgs, VDS=vds, VSB=vsb, L=length))
 
 
 def fingers_for(current, density):
     return max(1, round(current / density / FINGER))
 
 
-def mosfet(width, length, fingers=1):
-    return {"w": round_to_grid(width), "l": length, "nf": fingers} | junctions(width, fingers)
-
-
 # CORE
-def unit_gate(corner="tt"):
-    """VBN: the unit as a diode at its current (the tables' 5 um finger stands in for the 2 um unit)."""
-    table = device("nfet_01v8", corner)
-    vgs = 0.7
-    for _ in range(20):
-        vgs = gate_voltage(table, UNIT_CURRENT / UNIT_W, UNIT_L, vgs)
-    return vgs
-
-
 def core(corner="tt"):
     table = device("nfet_01v8", corner)
     low = device("nfet_01v8_lvt", corner)

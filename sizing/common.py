@@ -1,9 +1,11 @@
 """Shared pieces of the sizing scripts: the kit's tables, junction areas and the netlists' sizes."""
 
 import json
+import math
 import re
 from pathlib import Path
 
+import numpy as np
 from pygmid import Lookup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +58,117 @@ def show(table):
     width = max(map(len, table)) + 2
     for name, values in table.items():
         print(f"{name:{width}s}" + " ".join(f"{key}={value:g}" for key, value in values.items()))
+
+
+# BIAS UNIT
+# Every tail in the channel copies this NMOS unit from VBN.
+UNIT_W, UNIT_L = 2.0, 2.0
+UNIT_CURRENT = 2.5e-6
+FINGER = 5.0             # every finger as wide as the tables' device, so the tables hold exactly
+
+# RES_HIGH_PO, FROM THE KIT'S MODEL
+# Body sheet at the corner with its temperature coefficients, the contact heads, and the corner's poly CD.
+RESISTOR_W = 2.85        # wide units, for matching
+SHEET = {"tt": 325.0, "slow_cold": 370.0, "fast_hot": 277.0}
+HEAD = 345.8312          # ohm um, contact heads
+HEAD_FACTOR = {"tt": 1.0, "slow_cold": 1.125, "fast_hot": 0.875}
+WIDTH_BIAS = {"tt": -0.001, "slow_cold": 0.010, "fast_hot": -0.012}
+LENGTH_GROW = 0.247
+RES_TC = (0.514e-3, 0.122e-5, 30.0)     # tc1, tc2 and tnom of the body
+TEMP = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 85.0}
+BODY_MATCH = 0.0206      # relative sigma times sqrt(W L), body
+HEAD_MATCH = 0.063       # relative sigma times sqrt(W), head
+
+# CAP_MIM_M3_1
+MIM_DENSITY = 2e-15      # F/um2, the kit's nominal
+MIM_GROW = 0.15          # um added to each side by the kit's model
+
+
+def resistance(width, length, corner="tt", temp=None):
+    """res_high_po of this drawn width and length at a corner, in ohm (temperature: the corner's)."""
+    effective = width + WIDTH_BIAS[corner]
+    tc1, tc2, tnom = RES_TC
+    change = (TEMP[corner] if temp is None else temp) - tnom
+    body = SHEET[corner] * (length + LENGTH_GROW) / effective * (1 + tc1 * change + tc2 * change ** 2)
+    return body + HEAD * HEAD_FACTOR[corner] / (effective + 0.1558)
+
+
+def resistor_length(ohms, width=RESISTOR_W, corner="tt"):
+    """Drawn length of a res_high_po of this width with the given resistance at a corner."""
+    head = resistance(width, -LENGTH_GROW, corner)
+    per_um = resistance(width, 1.0, corner) - resistance(width, 0.0, corner)
+    if ohms <= head:
+        raise ValueError(f"{ohms:.0f} Ohm is below the contact heads of a {width} um resistor")
+    return round_to_grid((ohms - head) / per_um - LENGTH_GROW)
+
+
+def resistor_sigma(width, length):
+    """Relative mismatch sigma of one res_high_po, body and heads."""
+    effective = width + WIDTH_BIAS["tt"]
+    body = BODY_MATCH / math.sqrt(effective * (length + LENGTH_GROW))
+    head_share = HEAD / (effective + 0.1558) / resistance(width, length)
+    return math.hypot(body, HEAD_MATCH / math.sqrt(effective + 0.1558) * head_share)
+
+
+def mim_side(capacitance, pieces=1):
+    """Side of a square cap_mim_m3_1 giving this capacitance in that many equal pieces."""
+    return round_to_grid(math.sqrt(capacitance / pieces / MIM_DENSITY) - MIM_GROW)
+
+
+# TABLE LOOKUPS
+def _bracket(grid, value, name):
+    if not grid[0] <= value <= grid[-1]:
+        raise ValueError(f"{name} = {value:.3g} lies outside the table")
+    upper = min(int(np.searchsorted(grid, value)), len(grid) - 1)
+    lower = max(upper - 1, 0)
+    share = 0.0 if upper == lower else (value - grid[lower]) / (grid[upper] - grid[lower])
+    return (lower, 1 - share), (upper, share)
+
+
+def gate_voltage(table, density, length, vds, vsb=0.0):
+    """VGS that drives this drain current a um.
+
+    ID is exponential in VGS and VSB in weak inversion, so the table is read on its own points:
+    log(ID) against VGS at the four VDS and VSB points around the bias, then VGS between them.
+    """
+    lengths = table["L"]
+    if not np.any(np.isclose(lengths, length)):
+        raise ValueError(f"L = {length} is not a table length")
+    current = table["ID"][int(np.argmin(abs(lengths - length)))] / table["W"]
+    grid = table["VGS"]
+    vgs = 0.0
+    for drain, drain_share in _bracket(table["VDS"], vds, "VDS"):
+        for body, body_share in _bracket(table["VSB"], vsb, "VSB"):
+            values = current[:, drain, body]
+            keep = values > 0
+            if not keep.any() or not values[keep].min() < density < values[keep].max():
+                raise ValueError(f"{density * 1e6:.3g} uA/um lies outside the table at L={length}")
+            vgs += drain_share * body_share * float(np.interp(math.log(density), np.log(values[keep]), grid[keep]))
+    return vgs
+
+
+def density_for(table, gm_id, length, vds, vsb=0.0):
+    grid = table["VGS"]
+    ratios = np.atleast_1d(table.look_up("GM_ID", VGS=grid, VDS=vds, VSB=vsb, L=length))
+    peak = int(np.argmax(ratios))
+    if gm_id > ratios[peak]:
+        raise ValueError(f"gm/ID {gm_id} is beyond the table's {ratios[peak]:.1f} at L={length}")
+    falling = ratios[peak:]
+    vgs = float(np.interp(-gm_id, -falling, grid[peak:]))
+    return float(table.look_up("ID_W", VGS=vgs, VDS=vds, VSB=vsb, L=length))
+
+
+def mosfet(width, length, fingers=1):
+    return {"w": round_to_grid(width), "l": length, "nf": fingers} | junctions(width, fingers)
+
+
+def unit_gate(corner="tt"):
+    """VBN: the unit as a diode at its current (the tables' 5 um finger stands in for the 2 um unit)."""
+    table = device("nfet_01v8", corner)
+    vgs = 0.7
+    for _ in range(20):
+        vgs = gate_voltage(table, UNIT_CURRENT / UNIT_W, UNIT_L, vgs)
+    return vgs
 
 
 # NETLIST SIZES

@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.bias import RESISTOR_W, resistance, resistor_length  # noqa: E402
-from sizing.common import delay, junctions  # noqa: E402
+from sizing.common import RESISTOR_W, delay, junctions, resistance, resistor_length  # noqa: E402
 
 # DIVIDER
 UNIT_OHM = 1e3

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, device, junctions, round_to_grid, show  # noqa: E402
+from sizing.common import MIM_DENSITY, MIM_GROW, delay, device, junctions, mim_side, round_to_grid, show  # noqa: E402
 
 # TARGETS
 I_BIAS = 1e-6            # bench bias current into IBIAS
@@ -30,13 +30,6 @@ GM_ID_CASCODE = 16
 SINK_W, SINK_L = 8, 16   # 128 um2 for 1% sigma; long, as the sink's drain sits 0.2 V above the diode's
 STEER_W = 1              # lvt transmission gates; the ramp top is out of reach of a PMOS switch at slow_cold
 RESET_TAU = 150e-9       # reset gate with C_R at slow_cold, VCMH 0.8 V worst; 96 clocks leave 25 tau
-MIM_DENSITY = 2e-15      # F/um2, the kit's nominal
-MIM_GROW = 0.15          # um added to each side by the kit's model
-
-
-def mim_side(capacitance, pieces=1):
-    """Side of a square cap_mim_m3_1 giving this capacitance in that many equal pieces."""
-    return round_to_grid(math.sqrt(capacitance / pieces / MIM_DENSITY) - MIM_GROW)
 
 
 def width_for(table, current, gm_id, length, vds):

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, junctions, round_to_grid, show  # noqa: E402
-from sizing.ramp import mim_side  # noqa: E402
+from sizing.common import delay, junctions, mim_side, round_to_grid, show  # noqa: E402
 
 # TARGETS
 C_SAMPLE = 4e-12

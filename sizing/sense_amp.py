@@ -10,14 +10,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import delay, device, junctions, round_to_grid, show  # noqa: E402
+from sizing.common import (MIM_DENSITY, MIM_GROW, SHEET, UNIT_CURRENT, UNIT_L, UNIT_W, delay, device,  # noqa: E402
+                           junctions, resistance, resistor_length, resistor_sigma, round_to_grid, show)
 
 # OPERATING POINT
 LOWEST_INPUT = 0.665     # VCMH 0.7 V less 35 mV
 SUPPLY = {"tt": 1.8, "slow_cold": 1.62}
 TAIL_UNITS = 4
-UNIT_W, UNIT_L = 2, 2    # the channel's NMOS bias unit
-UNIT_CURRENT = 2.5e-6    # in its diode at tt, and taken at slow_cold too, where the bias gives less
 TAIL_MARGIN = 0.02       # tail drain-source voltage above its saturation voltage at slow_cold
 
 # TARGETS
@@ -39,22 +38,8 @@ SETTLING = 4             # output time constants in the 20 ns precharge half at 
 HALF_PERIOD = 20e-9
 WIRE = 3e-15             # on each stage output
 COX = 8.3e-15            # F/um2, the kit's 4.15 nm gate oxide
-MIM_DENSITY = 2e-15      # F/um2, the kit's nominal cap_mim_m3_1
-MIM_GROW = 0.15          # um added to each side by the kit's model
 POLY_CAP = 0.106e-15     # F/um2, res_high_po to substrate, half at each end
-
-# RES_HIGH_PO
-# The kit's model: body sheet at the corner (with its temperature coefficients), one head, and
-# the width bias of the corner's poly CD.
 RES_W = 0.69
-SHEET = {"tt": 325.0, "slow_cold": 370.0, "fast_hot": 277.0}
-HEAD = 345.8312          # ohm um, one head
-HEAD_FACTOR = {"tt": 1.0, "slow_cold": 1.125, "fast_hot": 0.875}
-WIDTH_BIAS = {"tt": -0.001, "slow_cold": 0.010, "fast_hot": -0.012}
-RES_TC = (0.514e-3, 0.122e-5, 30.0)     # tc1, tc2 and tnom of the body
-TEMP = {"tt": 27.0, "slow_cold": -40.0, "fast_hot": 85.0}
-BODY_MATCH = 0.0206      # relative sigma times sqrt(W L), body
-HEAD_MATCH = 0.063       # relative sigma times sqrt(W), head
 
 KIT_GLOBALS = Path("sky130A/libs.tech/combined/continuous/models_global.spice")
 
@@ -87,29 +72,6 @@ def total_sigma(stage, strongarm, gain):
 def load_sigma(resistor_sigma, gm_id):
     """Offset from load mismatch: each resistor's relative sigma, both sides, times ID/gm."""
     return math.sqrt(2) * resistor_sigma / gm_id
-
-
-def resistance(width, length, corner="tt"):
-    """res_high_po of this drawn width and length, in ohm."""
-    effective = width + WIDTH_BIAS[corner]
-    tc1, tc2, tnom = RES_TC
-    change = TEMP[corner] - tnom
-    body = SHEET[corner] * (length + 0.247) / effective * (1 + tc1 * change + tc2 * change ** 2)
-    return body + HEAD * HEAD_FACTOR[corner] / (effective + 0.1558)
-
-
-def resistor_length(target, width, corner="tt"):
-    """Length of a res_high_po of this width with the target resistance at a corner."""
-    per_um = resistance(width, 1.0, corner) - resistance(width, 0.0, corner)
-    return round_to_grid((target - resistance(width, 0.0, corner)) / per_um)
-
-
-def resistor_sigma(width, length):
-    """Relative sigma of one res_high_po, body and head."""
-    effective = width + WIDTH_BIAS["tt"]
-    body = BODY_MATCH / math.sqrt(effective * (length + 0.247))
-    head_share = HEAD / (effective + 0.1558) / resistance(width, length)
-    return math.hypot(body, HEAD_MATCH / math.sqrt(effective + 0.1558) * head_share)
 
 
 def stage_point(lvt, unit, width, length):

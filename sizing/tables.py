@@ -7,6 +7,7 @@ build/tables/delay_<corner>.json with inverter delays and transmission-gate resi
 
 import argparse
 import json
+from concurrent.futures import ThreadPoolExecutor
 import os
 import pickle
 import subprocess
@@ -173,24 +174,38 @@ def read_delay(folder):
     return result
 
 
+def delay_table(corner):
+    folder = OUT / "runs" / f"delay_{corner}"
+    run_ngspice(delay_deck(corner, folder), folder)
+    (OUT / f"delay_{corner}.json").write_text(json.dumps(read_delay(folder), indent=1) + "\n")
+    return f"delay {corner}"
+
+
+def device_table(device, corner):
+    folder = OUT / "runs" / f"{device}_{corner}"
+    run_ngspice(sweep_deck(device, corner, folder), folder)
+    with open(OUT / f"{device}_{corner}.pkl", "wb") as stream:
+        pickle.dump(assemble(device, corner, folder), stream)
+    return f"{device} {corner}"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=CORNERS, help="default: every corner")
     parser.add_argument("--device", action="append", choices=DEVICES, help="default: every device")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    for corner in args.corner or CORNERS:
-        folder = OUT / "runs" / f"delay_{corner}"
-        run_ngspice(delay_deck(corner, folder), folder)
-        (OUT / f"delay_{corner}.json").write_text(json.dumps(read_delay(folder), indent=1) + "\n")
-        for device in args.device or DEVICES:
-            folder = OUT / "runs" / f"{device}_{corner}"
-            run_ngspice(sweep_deck(device, corner, folder), folder)
-            with open(OUT / f"{device}_{corner}.pkl", "wb") as stream:
-                pickle.dump(assemble(device, corner, folder), stream)
-            print(f"{device} {corner}: written", flush=True)
-    return 0
 
+    # one ngspice a table, longest sweeps first
+    corners = args.corner or list(CORNERS)
+    tasks = [(device_table, device, corner) for device in args.device or DEVICES for corner in corners]
+    tasks += [(delay_table, corner) for corner in corners]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(task[0], *task[1:]) for task in tasks]
+        for future in futures:
+            print(f"{future.result()}: written", flush=True)
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

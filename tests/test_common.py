@@ -5,7 +5,7 @@ import pytest
 
 from sizing import common
 from sizing.drivers import edge_ns, strength
-from sizing.ramp import mim_side
+from sizing.common import mim_side
 from sizing.sampler import sampling_ratio
 
 CASES = Path(__file__).parent / "cases"

@@ -12,7 +12,7 @@ def test_netlist_carries_the_sizing(block, module):
 def test_ramp_current_and_capacitor_give_the_step():
     values = ramp.sizes()
     side = values["xcr1"]["w"]
-    capacitance = 2 * ramp.MIM_DENSITY * (side + ramp.MIM_GROW) ** 2 + ramp.C_PARASITIC
+    capacitance = 2 * common.MIM_DENSITY * (side + common.MIM_GROW) ** 2 + ramp.C_PARASITIC
     step = ramp.RATIO * ramp.I_BIAS * ramp.CLOCK / capacitance
     assert step == pytest.approx(ramp.LSB, rel=0.005)
     assert values["xsrc"]["m"] / values["xref"]["m"] == pytest.approx(ramp.RATIO)

@@ -48,23 +48,25 @@ def test_resistance_of_the_divider_unit():
     # heads 345.8312 / 3.0048, body 325 x 7.767 / 2.849 at 27 C against 30 C
     head = 345.8312 / (2.849 + 0.1558)
     body = 325 * 7.767 / 2.849 * (1 - 3 * 0.514e-3 + 9 * 1.22e-6)
-    assert bias.resistance(2.85, 7.52) == pytest.approx(head + body, rel=1e-6)
-    assert bias.resistance(2.85, 7.52) == pytest.approx(999.8, abs=0.1)
+    assert common.resistance(2.85, 7.52) == pytest.approx(head + body, rel=1e-6)
+    assert common.resistance(2.85, 7.52) == pytest.approx(999.8, abs=0.1)
 
 
 def test_resistance_moves_up_with_corner_and_temperature():
-    nominal = bias.resistance(2.85, 100)
-    assert bias.resistance(2.85, 100, "high") / nominal == pytest.approx(1.137, abs=0.002)
-    assert bias.resistance(2.85, 100, "low") / nominal == pytest.approx(0.853, abs=0.002)
-    assert bias.resistance(2.85, 100, temp=85) / nominal == pytest.approx(1.0333, abs=0.001)
+    # sheet 370 and 277 against 325, with the corners' poly width bias, all at 27 C
+    nominal = common.resistance(2.85, 100)
+    assert common.resistance(2.85, 100, "slow_cold", temp=27) / nominal == pytest.approx(1.134, abs=0.002)
+    assert common.resistance(2.85, 100, "fast_hot", temp=27) / nominal == pytest.approx(0.856, abs=0.002)
+    assert common.resistance(2.85, 100, temp=85) / nominal == pytest.approx(1.0333, abs=0.001)
+    assert common.resistance(2.85, 100, "slow_cold") < common.resistance(2.85, 100, "slow_cold", temp=27)
 
 
 def test_resistor_length_inverts_resistance():
-    assert bias.resistor_length(1e3) == pytest.approx(7.52, abs=0.01)
-    length = bias.resistor_length(30e3)
-    assert bias.resistance(2.85, length) == pytest.approx(30e3, rel=2e-4)
+    assert common.resistor_length(1e3) == pytest.approx(7.52, abs=0.01)
+    length = common.resistor_length(30e3)
+    assert common.resistance(2.85, length) == pytest.approx(30e3, rel=2e-4)
     with pytest.raises(ValueError):
-        bias.resistor_length(50)
+        common.resistor_length(50)
 
 
 # TABLE LOOKUPS
@@ -75,43 +77,43 @@ def test_gate_voltage_on_an_exponential_device():
         return 0.04 * math.log(density / 1e-12) - 0.1 * vds + 0.2 * vsb
 
     for density, vds, vsb in [(1e-9, 0.5, 0.0), (3e-8, 0.3, 0.1), (2e-10, 0.8, 0.35)]:
-        assert bias.gate_voltage(table, density, 2.0, vds, vsb) == pytest.approx(exact(density, vds, vsb), abs=2e-4)
+        assert common.gate_voltage(table, density, 2.0, vds, vsb) == pytest.approx(exact(density, vds, vsb), abs=2e-4)
     # twice the current is 0.04 ln 2 more
-    step = bias.gate_voltage(table, 2e-9, 2.0, 0.5) - bias.gate_voltage(table, 1e-9, 2.0, 0.5)
+    step = common.gate_voltage(table, 2e-9, 2.0, 0.5) - common.gate_voltage(table, 1e-9, 2.0, 0.5)
     assert step == pytest.approx(0.04 * math.log(2), abs=1e-4)
 
 
 def test_gate_voltage_refuses_what_the_table_does_not_hold():
     table = ExponentialTable()
     with pytest.raises(ValueError):
-        bias.gate_voltage(table, 1e-9, 1.5, 0.5)
+        common.gate_voltage(table, 1e-9, 1.5, 0.5)
     with pytest.raises(ValueError):
-        bias.gate_voltage(table, 1e-9, 2.0, 0.5, 0.6)
+        common.gate_voltage(table, 1e-9, 2.0, 0.5, 0.6)
     with pytest.raises(ValueError):
-        bias.gate_voltage(table, 1.0, 2.0, 0.5)
+        common.gate_voltage(table, 1.0, 2.0, 0.5)
 
 
 def test_gate_voltage_on_the_kit_table_hits_its_own_points():
     table = common.device("nfet_01v8")
     current = float(table.look_up("ID_W", VGS=0.55, VDS=0.3, VSB=0.2, L=2))
-    assert bias.gate_voltage(table, current, 2.0, 0.3, 0.2) == pytest.approx(0.55, abs=1e-6)
+    assert common.gate_voltage(table, current, 2.0, 0.3, 0.2) == pytest.approx(0.55, abs=1e-6)
     # the body effect raises the gate voltage
-    assert bias.gate_voltage(table, current, 2.0, 0.3, 0.4) > 0.56
+    assert common.gate_voltage(table, current, 2.0, 0.3, 0.4) > 0.56
 
 
 def test_density_for_inverts_gm_id():
     table = common.device("nfet_01v8")
-    density = bias.density_for(table, 20.0, 2.0, 0.3)
-    vgs = bias.gate_voltage(table, density, 2.0, 0.3)
+    density = common.density_for(table, 20.0, 2.0, 0.3)
+    vgs = common.gate_voltage(table, density, 2.0, 0.3)
     assert float(table.look_up("GM_ID", VGS=vgs, VDS=0.3, VSB=0, L=2)) == pytest.approx(20.0, abs=0.2)
     with pytest.raises(ValueError):
-        bias.density_for(table, 60.0, 2.0, 0.3)
+        common.density_for(table, 60.0, 2.0, 0.3)
 
 
 # BIAS CORE
 def test_core_resistor_drops_the_gate_difference():
     found = bias.core()
-    assert found["ohms"] * bias.UNIT_CURRENT == pytest.approx(found["vgs1"] - found["vgs2"], rel=1e-3)
+    assert found["ohms"] * common.UNIT_CURRENT == pytest.approx(found["vgs1"] - found["vgs2"], rel=1e-3)
     # about n UT ln 8 in weak inversion
     assert 0.06 < found["vgs1"] - found["vgs2"] < 0.09
 
@@ -171,7 +173,7 @@ def test_first_pole_puts_the_cascade_at_the_bandwidth():
 
 
 def test_tail_current_of_eight_units_at_the_diode_voltage():
-    assert preamp.tail_current(bias.unit_gate()) == pytest.approx(20e-6, rel=1e-6)
+    assert preamp.tail_current(common.unit_gate()) == pytest.approx(20e-6, rel=1e-6)
     assert preamp.tail_current(0.3) < preamp.tail_current(0.6)
 
 
@@ -182,4 +184,4 @@ def test_preamplifier_meets_its_targets_on_the_tables():
     gain2 = preamp.degenerated_gain(second["gm"], second["gmb"], second["gds"], second["degeneration"] / 2, second["load"])
     assert gain1 * gain2 == pytest.approx(preamp.GAIN, rel=1e-3)
     assert first["noise"] <= preamp.PAIR_NOISE
-    assert first["width"] % bias.FINGER == 0 and second["width"] % bias.FINGER == 0
+    assert first["width"] % common.FINGER == 0 and second["width"] % common.FINGER == 0

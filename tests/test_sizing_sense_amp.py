@@ -43,15 +43,15 @@ def test_integration_gain():
 # ngspice gave these for w=0.69 l=72.12 with the kit's model at each corner's sheet, poly CD and temperature.
 @pytest.mark.parametrize("corner, ohms", [("tt", 34492.48), ("slow_cold", 37558.13), ("fast_hot", 30873.73)])
 def test_resistance_matches_the_kit(corner, ohms):
-    assert sense_amp.resistance(0.69, 72.12, corner) == pytest.approx(ohms, rel=1e-4)
+    assert common.resistance(0.69, 72.12, corner) == pytest.approx(ohms, rel=1e-4)
 
 
 def test_resistor_length_inverts_resistance():
-    assert sense_amp.resistor_length(sense_amp.resistance(0.69, 50.0, "slow_cold"), 0.69, "slow_cold") == pytest.approx(50.0)
+    assert common.resistor_length(common.resistance(0.69, 50.0, "slow_cold"), 0.69, "slow_cold") == pytest.approx(50.0)
 
 
 def test_resistor_sigma_body_and_head():
-    assert sense_amp.resistor_sigma(0.69, 72.12) == pytest.approx(3.03e-3, rel=0.01)
+    assert common.resistor_sigma(0.69, 72.12) == pytest.approx(3.03e-3, rel=0.01)
 
 
 # OUTPUT CAPACITOR
@@ -59,8 +59,8 @@ def test_output_capacitor_leaves_the_settling_time_constants():
     latch = {"width": 5.82, "length": 1.0}
     side = sense_amp.output_capacitor(72.62, latch)
     parasitic = sense_amp.COX * 5.82 + sense_amp.POLY_CAP * sense_amp.RES_W * 72.62 / 2 + sense_amp.WIRE
-    total = sense_amp.MIM_DENSITY * (side + sense_amp.MIM_GROW) ** 2 + parasitic
-    assert total * sense_amp.resistance(sense_amp.RES_W, 72.62, "slow_cold") == pytest.approx(5e-9, rel=0.005)
+    total = common.MIM_DENSITY * (side + common.MIM_GROW) ** 2 + parasitic
+    assert total * common.resistance(sense_amp.RES_W, 72.62, "slow_cold") == pytest.approx(5e-9, rel=0.005)
 
 
 def test_output_capacitor_refuses_a_load_too_slow_alone():
