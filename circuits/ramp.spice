@@ -1,15 +1,38 @@
 .subckt ramp VDD VSS IBIAS VCMH RST RST_B DN DN_B RUN RUN_B RAMP
 
 * CASCODED SOURCE FROM IBIAS
-* 10 units of 0.1 uA at gm/ID 12, long for mirror accuracy
-xref mid mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 m=10
-* cascode at gm/ID 16, so its gate drive sits below the mirror's
-xrefc mg IBIAS mid VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 m=10
+* Every unit is its own instance with its own cascode, as drawn, so mismatch runs draw each one.
+* reference, 10 units of 0.1 uA at gm/ID 12, long for mirror accuracy
+xref1 mid1 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref2 mid2 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref3 mid3 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref4 mid4 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref5 mid5 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref6 mid6 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref7 mid7 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref8 mid8 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref9 mid9 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xref10 mid10 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* cascodes at gm/ID 16, so their gate drive sits below the mirror's
+xrefc1 mg IBIAS mid1 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc2 mg IBIAS mid2 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc3 mg IBIAS mid3 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc4 mg IBIAS mid4 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc5 mg IBIAS mid5 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc6 mg IBIAS mid6 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc7 mg IBIAS mid7 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc8 mg IBIAS mid8 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc9 mg IBIAS mid9 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xrefc10 mg IBIAS mid10 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 * leaves the mirror 0.25 V of drain-source voltage with 1 uA
-xrshift mg IBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=260.49
-* 3 units, 0.3 uA
-xsrc cs mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 m=3
-xsrcc out IBIAS cs VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 m=3
+xrshift mg IBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=259.65
+* source, 3 units for 0.3 uA
+xsrc1 cs1 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsrc2 cs2 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsrc3 cs3 mg VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsrcc1 out IBIAS cs1 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xsrcc2 out IBIAS cs2 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xsrcc3 out IBIAS cs3 VDD sky130_fd_pr__pfet_01v8 w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 
 * STEERING
 * lvt gates, because a PMOS switch at the ramp's top would need more than the cascode leaves at slow_cold

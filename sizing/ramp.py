@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import MIM_DENSITY, MIM_GROW, delay, device, junctions, mim_side, round_to_grid, show  # noqa: E402
+from sizing.common import (delay, device, junctions, mim_side, resistor_length,  # noqa: E402
+                           round_to_grid, show)
 
 # TARGETS
 I_BIAS = 1e-6            # bench bias current into IBIAS
@@ -56,8 +57,7 @@ def sizes():
     shift = VSD_MIRROR - (vsg_mirror - vsg_cascode)
     resistance = shift / I_BIAS
     res_w = 0.69
-    sheet = 325.0
-    res_l = round_to_grid(resistance / sheet * res_w - 0.247)
+    res_l = resistor_length(resistance, res_w)
 
     lvt = delay("slow_cold")
     tg_ohm_um = float(np.interp(0.8, lvt["pass_v"], lvt["tg_ohm_um"]))
@@ -66,14 +66,16 @@ def sizes():
     c_mim = c_total - C_PARASITIC
     side = mim_side(c_mim, 2)
 
-    def mos(width, length, copies=1):
-        return {"w": width, "l": length} | junctions(width) | ({"m": copies} if copies > 1 else {})
+    def mos(width, length):
+        return {"w": width, "l": length} | junctions(width)
 
-    return {
-        "xref": mos(unit_w, L_MIRROR, units_ref),
-        "xrefc": mos(cascode_unit_w, L_CASCODE, units_ref),
-        "xsrc": mos(unit_w, L_MIRROR, units_out),
-        "xsrcc": mos(cascode_unit_w, L_CASCODE, units_out),
+    # every unit its own instance, so that mismatch runs draw each one
+    units = {}
+    for name, count in (("ref", units_ref), ("src", units_out)):
+        for index in range(1, count + 1):
+            units[f"x{name}{index}"] = mos(unit_w, L_MIRROR)
+            units[f"x{name}c{index}"] = mos(cascode_unit_w, L_CASCODE)
+    return units | {
         "xrshift": {"w": res_w, "l": res_l},
         "xsteern": mos(STEER_W, 0.15),
         "xsteerp": mos(STEER_W, 0.35),

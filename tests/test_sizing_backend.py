@@ -15,4 +15,7 @@ def test_ramp_current_and_capacitor_give_the_step():
     capacitance = 2 * common.MIM_DENSITY * (side + common.MIM_GROW) ** 2 + ramp.C_PARASITIC
     step = ramp.RATIO * ramp.I_BIAS * ramp.CLOCK / capacitance
     assert step == pytest.approx(ramp.LSB, rel=0.005)
-    assert values["xsrc"]["m"] / values["xref"]["m"] == pytest.approx(ramp.RATIO)
+    sources = [name for name in values if name.startswith("xsrc") and not name.startswith("xsrcc")]
+    references = [name for name in values if name.startswith("xref") and not name.startswith("xrefc")]
+    assert len(sources) / len(references) == pytest.approx(ramp.RATIO)
+    assert all("m" not in values[name] for name in sources + references)
