@@ -1,9 +1,11 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout test gain-mismatch clean
+.PHONY: all typical tables sizing layout layout-plots test gain-mismatch zero-mismatch clean
 
 all: typical
 
@@ -35,11 +37,25 @@ build/layout/%.gds: layout/%.tcl
 	    || { tail -20 ../$*.log; exit 1; }
 	test -s build/layout/$*.gds
 
+# committed pictures of the drawn blocks, from the GDS
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
 # RECORDED RUNS
 # gain bench over 20 fixed-seed mismatch samples at tt, for the divider ratio
 gain-mismatch: rtl
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 20 | tee runs/gain_mismatch.txt
+
+# zero bench over 60 fixed-seed mismatch samples at slow_cold, on the drawn sense amplifier and sampler
+ZERO_RUNS = build/signoff/channel.sim.zero/spec/zero
+
+zero-mismatch: rtl layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) zero --corner slow_cold --samples 60 | tee runs/zero_mismatch.txt
+	$(PYTHON) benches/mismatch_summary.py $(ZERO_RUNS) code --low 16 --high 48 --expect 60 | tee -a runs/zero_mismatch.txt
 
 test:
 	.ci/run

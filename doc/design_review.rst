@@ -7,6 +7,12 @@ concrete cases through it by hand and with the kit's model files, and ran no
 simulation. The plan was fixed before the first circuit was written. A second
 reading of the plan and the specification brought cases 7 and 8.
 
+The first transistor-level channel was then read as netlists and waveforms
+(step bench at tt with an 8.0 mV step, the nodes X, H, the ramp and the
+phases), and run with other steps, VCMH and VCMI levels. That review brought
+cases 9 to 12. One change it first proposed, moving the ramp reset ahead of
+the off sample (case 10), was withdrawn after a further reading.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 28
@@ -91,3 +97,45 @@ reading of the plan and the specification brought cases 7 and 8.
      - The control outputs code_mode, the mode in which the pair of each code
        was sampled, loaded with the code at count 570.
      - logic bench (code_mode of every code after changes at several counts)
+   * - 9
+     - Ramp reset between the samples. The clamp opens at count 621 with X
+       and H at 749.4 mV. At count 4 the ramp reset pulls the ramp from
+       1041 mV to 750 mV, and X and H fall 4.6 mV through the sense
+       amplifier's input pair. The pre-discharge takes 0.6 mV more, so every
+       held sample sits 5.7 mV below VCMH at tt, about 4.5 codes of zero-code
+       shift.
+     - minor
+     - No circuit change. The shift is the same for every code at one corner,
+       because the ramp always runs all 256 steps. It stays inside the
+       zero-code budget and the zero trim removes it. The design notes give
+       its size at each corner, and the model and the datasheet carry it.
+     - the zero bench prints ``held_mv`` at each corner
+   * - 10
+     - Ramp reset moved ahead of the off sample (counts 571 to 618), proposed
+       for case 9. The sink mirror's gate decays during RAMP_RUN (0.58 V to
+       about 0.39 V at tt) and needs about 0.8 us to recover, but only 17
+       clocks are left before RAMP_DN, so the pre-discharge falls 2.3 to 5.0
+       codes short. The 1.5 um reset gate gets 4.2 time constants at
+       slow_cold with VCMH at 0.8 V. The ramp would then float while H
+       acquires the on level, which in a 32-column array gives 10 to 16%
+       crosstalk between columns.
+     - major
+     - Withdrawn. The timing stays as planned. A 32-column array needs a
+       low-impedance ramp buffer.
+     - the timing of the channel architecture (Timing)
+   * - 11
+     - Ramp bench from an unreal state. The ramp bench started with only the
+       ramp node set and the sink mirror's gate at 0 V, so the reset and the
+       pre-discharge were never tried after a real RAMP_RUN.
+     - minor
+     - The ramp bench runs a whole conversion (RAMP_RUN for 257 clocks)
+       before the reset and measures the start of the period after it.
+     - ``ramp_start``
+   * - 12
+     - Mismatch of the ramp mirror. The reference and the source were written
+       with m=10 and m=3, and copies made with m share one mismatch draw, so
+       mismatch runs did not sample the slope as drawn.
+     - minor
+     - Every mirror unit and its cascode is a separate instance, as the
+       preamplifier tails are.
+     - ``make gain-mismatch`` and the ``zero_code`` samples

@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sizing.common import delay, junctions, mim_side, round_to_grid, show  # noqa: E402
 
 # TARGETS
-C_SAMPLE = 4e-12
-C_HOLD = 1e-12
+C_HOLD = 1e-12           # one MIM unit
+UNITS = 4                # Cs in units of Ch, common centroid about Ch
+C_SAMPLE = UNITS * C_HOLD
 X_WIRE = 60e-15          # top-plate wiring of Cs to both gates, estimated
 CLAMP_TAU = 40e-9        # clamp with Cs and Ch at slow_cold, VCMH 0.8 V
 HOLD_TAU = 20e-9         # hold with Ch at slow_cold
@@ -31,9 +32,10 @@ def sizes():
     def mos(width, length):
         return {"w": width, "l": length} | junctions(width)
 
-    return {
-        "xcs": {"w": mim_side(C_SAMPLE), "l": mim_side(C_SAMPLE)},
-        "xch": {"w": mim_side(C_HOLD), "l": mim_side(C_HOLD)},
+    unit = {"w": mim_side(C_HOLD), "l": mim_side(C_HOLD)}
+    capacitors = {f"xcs{index}": unit for index in range(1, UNITS + 1)} | {"xch": unit}
+
+    return capacitors | {
         "xclampn": mos(clamp_w, 0.15),
         "xclampp": mos(clamp_w, 0.35),
         "xholdn": mos(hold_w, 0.15),
