@@ -2,8 +2,11 @@
 
 * INPUT STAGE
 * 28 um2 each for 1.45 mV sigma, at the length with the least gate drive at slow_cold, so the tail stays saturated at 0.665 V
-xinp mn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=80.6 l=0.35 nf=10 ad=11.687 as=14.0244 pd=83.5 ps=100.2
-xinn mp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=80.6 l=0.35 nf=10 ad=11.687 as=14.0244 pd=83.5 ps=100.2
+* Each side is two halves of five fingers, drawn ABBA with the halves of one side at both ends.
+xinp1 mn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=40.3 l=0.35 nf=5 ad=7.0122 as=7.0122 pd=50.1 ps=50.1
+xinp2 mn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=40.3 l=0.35 nf=5 ad=7.0122 as=7.0122 pd=50.1 ps=50.1
+xinn1 mp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=40.3 l=0.35 nf=5 ad=7.0122 as=7.0122 pd=50.1 ps=50.1
+xinn2 mp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=40.3 l=0.35 nf=5 ad=7.0122 as=7.0122 pd=50.1 ps=50.1
 * Cascodes keep the pair's drains still, so the latch's kickback does not reach INP and INN.
 * Weak and long, so their sources sit low and they stay saturated while the kickback pulls the outputs down.
 xcasp ap VDD mp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -26,8 +29,11 @@ xtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * clocked foot, strong enough that the pair sets the integration
 xfoot foot CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 5.8 um2 each for 3.2 mV sigma before the stage gain divides it, narrow for little drain capacitance
-xsap dp ap foot VSS sky130_fd_pr__nfet_01v8_lvt w=5.82 l=1 nf=2 ad=0.8439 as=1.6878 pd=6.4 ps=12.8
-xsan dn an foot VSS sky130_fd_pr__nfet_01v8_lvt w=5.82 l=1 nf=2 ad=0.8439 as=1.6878 pd=6.4 ps=12.8
+* Each side is two single fingers on the diagonals of a two-by-two cross.
+xsap1 dp ap foot VSS sky130_fd_pr__nfet_01v8_lvt w=2.91 l=1 ad=0.8439 as=0.8439 pd=6.4 ps=6.4
+xsap2 dp ap foot VSS sky130_fd_pr__nfet_01v8_lvt w=2.91 l=1 ad=0.8439 as=0.8439 pd=6.4 ps=6.4
+xsan1 dn an foot VSS sky130_fd_pr__nfet_01v8_lvt w=2.91 l=1 ad=0.8439 as=0.8439 pd=6.4 ps=6.4
+xsan2 dn an foot VSS sky130_fd_pr__nfet_01v8_lvt w=2.91 l=1 ad=0.8439 as=0.8439 pd=6.4 ps=6.4
 * 2.35 um2 for 2.4 mV at the pair's gates, after the integration gain of 1.3 at tt divides their offset
 xlnp xp xn dp VSS sky130_fd_pr__nfet_01v8 w=3.92 l=0.6 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
 xlnn xn xp dn VSS sky130_fd_pr__nfet_01v8 w=3.92 l=0.6 ad=1.1368 as=1.1368 pd=8.42 ps=8.42
@@ -68,13 +74,4 @@ xreset_nq reset q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * unit inverter from qb, 0.12 ns into 10 fF at slow_cold
 xbufn COMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbufp COMP qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRING
-cw_inp INP VSS 2f
-cw_inn INN VSS 2f
-cw_ap ap VSS 3f
-cw_an an VSS 3f
-cw_xp xp VSS 2f
-cw_xn xn VSS 2f
-cw_comp COMP VSS 2f
 .ends sense_amp

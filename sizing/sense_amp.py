@@ -191,13 +191,14 @@ def sizes(stage=None, latch=None):
     total = total_sigma(stage["sigma"], STRONGARM_SIGMA, stage["gain"])
     if total > TOTAL_SIGMA:
         raise ValueError(f"offset sigma {total * 1e3:.2f} mV is over {TOTAL_SIGMA * 1e3:g} mV")
-    pair = mos(stage["width"], stage["length"], stage["fingers"])
-    sense = mos(latch["width"], latch["length"], 2)
+    # Each input device is drawn as two halves for the common-centroid rows, so the netlist
+    # carries two instances per side with the junctions of their own diffusions.
+    pair = mos(stage["width"] / 2, stage["length"], stage["fingers"] // 2)
+    sense = mos(latch["width"] / 2, latch["length"])
     small, unit, double = mos(0.5, 0.15), mos(1, 0.15), mos(2, 0.15)
     side = output_capacitor(stage["load_l"], latch)
     return {
-        "xinp": pair,
-        "xinn": pair,
+        **{f"x{device}{half}": pair for device in ("inp", "inn") for half in (1, 2)},
         "xcasp": mos(CASCODE_W, CASCODE_L),
         "xcasn": mos(CASCODE_W, CASCODE_L),
         "xrloadp": {"w": RES_W, "l": stage["load_l"]},
@@ -207,8 +208,7 @@ def sizes(stage=None, latch=None):
         "xcapn": {"w": side, "l": side},
         **{f"xtail{index}": mos(UNIT_W, UNIT_L) for index in range(1, TAIL_UNITS + 1)},
         "xfoot": double,
-        "xsap": sense,
-        "xsan": sense,
+        **{f"x{device}{half}": sense for device in ("sap", "san") for half in (1, 2)},
         "xlnp": mos(latch["latch_w"], LATCH_L),
         "xlnn": mos(latch["latch_w"], LATCH_L),
         "xlpp": mos(2, 0.3),
