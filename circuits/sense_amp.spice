@@ -11,11 +11,21 @@ xinn2 mp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=40.3 l=0.35 nf=5 ad=7.0122 a
 * Weak and long, so their sources sit low and they stay saturated while the kickback pulls the outputs down.
 xcasp ap VDD mp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcasn an VDD mn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 34.7 kOhm for a gain of 4 at tt
-xrloadp load ap VSS sky130_fd_pr__res_high_po w=0.69 l=72.62
-xrloadn load an VSS sky130_fd_pr__res_high_po w=0.69 l=72.62
-* shared drop that sets the output common mode to 1.3 V at tt and adds no gain
-xrcm VDD load VSS sky130_fd_pr__res_high_po w=0.69 l=74.34
+* 34.7 kOhm for a gain of 4 at tt, in four strips interleaved with the other side's
+* Each strip has its own contact heads, so the four are shorter than a quarter of one resistor.
+xrloadp1 load rloadp_1 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadp2 rloadp_1 rloadp_2 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadp3 rloadp_2 rloadp_3 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadp4 rloadp_3 ap VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadn1 load rloadn_1 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadn2 rloadn_1 rloadn_2 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadn3 rloadn_2 rloadn_3 VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+xrloadn4 rloadn_3 an VSS sky130_fd_pr__res_high_po w=0.69 l=17.32
+* shared drop that sets the output common mode to 1.3 V at tt and adds no gain, four strips at the array's ends
+xrcm1 VDD rcm_1 VSS sky130_fd_pr__res_high_po w=0.69 l=17.75
+xrcm2 rcm_1 rcm_2 VSS sky130_fd_pr__res_high_po w=0.69 l=17.75
+xrcm3 rcm_2 rcm_3 VSS sky130_fd_pr__res_high_po w=0.69 l=17.75
+xrcm4 rcm_3 load VSS sky130_fd_pr__res_high_po w=0.69 l=17.75
 * 78 fF soaks up the kickback and still leaves four time constants in the precharge half at slow_cold
 xcapp ap VSS sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11
 xcapn an VSS sky130_fd_pr__cap_mim_m3_1 w=6.11 l=6.11

@@ -217,8 +217,8 @@ foreach side {-1 1} {
 # LOAD RESISTORS
 # rcm rcm P N N P P N N P rcm rcm, four segments each in series
 set resistor_y 22.2
-set load_l 18.155
-set common_l 18.585
+set load_l 17.32            ;# segment_length() of the sizing, heads included
+set common_l 17.75
 set kinds {c c p n n p p n n p c c}
 for {set index 0} {$index < 12} {incr index} {
     set x [expr {($index - 5.5) * 1.2}]

@@ -40,6 +40,7 @@ WIRE = 3e-15             # on each stage output
 COX = 8.3e-15            # F/um2, the kit's 4.15 nm gate oxide
 POLY_CAP = 0.106e-15     # F/um2, res_high_po to substrate, half at each end
 RES_W = 0.69
+SEGMENTS = 4             # strips in series a resistor, interleaved in the drawn array
 
 KIT_GLOBALS = Path("sky130A/libs.tech/combined/continuous/models_global.spice")
 
@@ -163,6 +164,15 @@ def strongarm():
             "integration": gain, "latch_w": round_to_grid(latch_area / LATCH_L)}
 
 
+def segment_length(length):
+    """Length of each of SEGMENTS strips in series that together give one resistor of this length.
+
+    Every strip carries its own contact heads and end growth, so the strips are shorter than
+    a plain share of the length.
+    """
+    return resistor_length(resistance(RES_W, length) / SEGMENTS, RES_W)
+
+
 def output_capacitor(load_l, latch):
     """cap_mim_m3_1 side that gives each stage output SETTLING time constants in the precharge half at slow_cold.
 
@@ -201,9 +211,9 @@ def sizes(stage=None, latch=None):
         **{f"x{device}{half}": pair for device in ("inp", "inn") for half in (1, 2)},
         "xcasp": mos(CASCODE_W, CASCODE_L),
         "xcasn": mos(CASCODE_W, CASCODE_L),
-        "xrloadp": {"w": RES_W, "l": stage["load_l"]},
-        "xrloadn": {"w": RES_W, "l": stage["load_l"]},
-        "xrcm": {"w": RES_W, "l": stage["common_l"]},
+        **{f"x{name}{index}": {"w": RES_W, "l": segment_length(stage[length])}
+           for name, length in (("rloadp", "load_l"), ("rloadn", "load_l"), ("rcm", "common_l"))
+           for index in range(1, SEGMENTS + 1)},
         "xcapp": {"w": side, "l": side},
         "xcapn": {"w": side, "l": side},
         **{f"xtail{index}": mos(UNIT_W, UNIT_L) for index in range(1, TAIL_UNITS + 1)},
