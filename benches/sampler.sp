@@ -6,7 +6,9 @@ sampler pedestal at zero input and transfer ratio, from the hold reset to the on
 vsup VDD 0 {vdd}
 vvcmh vcmh_src 0 {vcmh_level}
 rvcmh vcmh_src VCMH 100
-xbias VDD 0 VBN bias
+* the nominal unit current into a unit diode, for the sense amplifier's tail
+iunit VDD VBN 2.5u
+xunit VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PREAMPLIFIER OUTPUT
 * Thevenin source through a copy of the second stage's load resistor, which sets its output resistance.
