@@ -10,6 +10,11 @@
 .param vdet={rv*pin}
 .param vcmh_level=0.75 release=10.01u
 
+* SOLVER
+* KLU takes about a sixth off the channel's transient runs. It is kept out of the noise bench, whose
+* .noise it breaks.
+.option klu
+
 * SUPPLY, REFERENCES AND BENCH BIAS
 vdd vdd 0 {vdd}
 vvcmi vcmi_src 0 {vcmi_level}

@@ -38,6 +38,17 @@ Remaining start error
   The ramp bench then reads 0.17 code at slow_cold, 0.37 at tt and 0.40 at
   fast_hot.
 
+Ramp bench from a real state
+  The ramp bench first started with only the ramp node set, so the sink
+  mirror's gate began at 0 V. It now runs a whole period first, with RAMP_RUN
+  for 257 clocks, and measures the start of the next period, where the
+  mirror's gate and the ramp are where a conversion leaves them. The start
+  error stayed 0.17 code at slow_cold, 0.37 at tt and 0.40 at fast_hot (ramp
+  bench at each corner, schematic). The mirror units and their cascodes are
+  now separate instances, so mismatch runs draw each one. Two mismatch samples
+  at slow_cold read 0.42 and 0.48 code (the same bench with two samples), so
+  the source and sink mismatch, not the reset, sets the start error of a die.
+
 Channel
 -------
 
@@ -94,6 +105,64 @@ Latch history
 Cross-coupled pair offset
   The first cross-coupled NMOS pair (1 um by 0.3 um) gave the StrongARM alone
   7.5 mV offset sigma in a mismatch run of the StrongARM alone (schematic). It is now 3.92 um by 0.6 um.
+
+Drawing
+-------
+
+The sense amplifier and the sampler are drawn by one Magic script each, with
+the kit's device generators, and their benches run on the netlists that
+signoff extracts from them (capacitance only).
+
+Sampler via enclosure
+  The first sampler layout had via1 on the generators' 0.23 um metal-1 pads and
+  guard-ring stripes, which leaves 0.055 um of enclosure on the narrow sides.
+  KLayout reported via.5a 8 times and Magic 128 times. Every via1 now sits in a
+  0.32 um metal-1 square.
+
+Coupling from X to H
+  The first sampler layout put 4.76 fF between X and H. The VCMH bus now runs
+  between the X and H buses and the H wire keeps 2.5 um from the Cs plates,
+  which leaves 3.85 fF, most of it Ch's own plate facing the Cs plates.
+
+Wiring on the sampler's plates
+  The extracted sampler carries 177 fF from X to IN and 55 fF from H to VSS
+  beyond the kit's MIM model, mostly metal 4 over metal 3 under the top
+  plates. Magic counts it beside the MIM model, so it is probably counted
+  twice. It raises Cs and Ch alike, and the extracted ratio Cs/(Cs+Ch+Cp) is
+  0.789 against 0.7905 in the sizing.
+
+Wrong top cell
+  The first sense amplifier script loaded a cell named sense_amp, and Magic
+  found the kit's SRAM macro of that name, so the GDS held the macro. The
+  script now renames an empty start cell.
+
+Sense amplifier spacing rules
+  The first drawings broke capm.2b_a and capm.11 (the output risers 0.6 um
+  from the MIM, against 1.2 um from its bottom plate and 1.34 um from the
+  capacitor), m1.2 at the precharge and foot devices (clock stubs within
+  0.12 um of source and drain stripes), m1.6 (unused gate pads under the
+  metal-1 minimum area), m3.2 (0.3 um metal-3 lines between 0.38 um via pads)
+  and m3.6 (0.125 um2 metal-3 landings in via stacks). Each was moved or
+  widened. One LVS short joined dp and dn in the StrongARM's cross, and the
+  four units were moved apart.
+
+Offset from the drawn StrongARM
+  The first clean layout read +0.66 mV of offset without mismatch at tt,
+  against 0.02 mV on the schematic (resolve bench, extracted). One metal-3 jog
+  on dp and one on xp was a track longer than its partner, which gave dp
+  0.08 fF more coupling from CLK. Stubs now even out the lengths, and the
+  block's resolve bench reads -0.12 mV at tt, -0.02 mV at slow_cold and
+  -0.20 mV at fast_hot (extracted, without mismatch).
+
+Load resistors in strips
+  The loads and the common-mode resistor are drawn as four strips each, so
+  that the two loads interleave. The schematic first kept one resistor of the
+  full length, which LVS matches after merging the strips, but every strip
+  brings its own contact heads and end growth. By the kit's model the three
+  extra heads and end growths add about 1.6 kOhm to 34.7 kOhm, so the
+  extracted loads were 4.5% above the schematic's. The sizing now gives the strip length that
+  makes four strips equal to one load (17.32 um against 18.16 um for a plain
+  quarter), and the schematic is written as the four strips in series.
 
 Known limits of the first cut
 -----------------------------

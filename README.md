@@ -67,7 +67,9 @@ except where the table names another run.
 | ngspice 45 (with d_cosim and Icarus support) | every bench |
 | Icarus Verilog 13 | the control in d_cosim and the logic bench |
 | Yosys with read_slang | synthesis check of the control |
-| SKY130A under `$PDK_ROOT` | device models |
+| SKY130A under `$PDK_ROOT` | device models, device generators and rule decks |
+| Magic 8.3 | draws the sense amplifier and the sampler from the kit's device generators (`layout/*.tcl`) |
+| Netgen and KLayout | LVS and DRC inside `signoff`; KLayout's Python module draws the layout pictures |
 | Python 3 with the packages in `requirements.txt` | sizing scripts, tables and tests; pygmid's `Lookup` reads the gm/ID tables |
 
 ## Use
@@ -77,11 +79,17 @@ make          # builds the control and runs the channel at typical, printing its
 make test     # the CI run: installs, builds, tests and runs the sign-off (.ci/run)
 ```
 
-Other targets: `make tables` sweeps the kit's devices into `build/tables/` (gm/ID tables for
-pygmid and inverter and transmission-gate delay tables), `make sizing` prints every block's
-sizes from those tables, `make logic` runs the logic bench, and `make gain-mismatch` runs the
-gain bench over 20 fixed-seed mismatch samples and records the result in
-`runs/gain_mismatch.txt`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make tables` | sweeps the kit's devices into `build/tables/` (gm/ID tables for pygmid, inverter and transmission-gate delay tables), one ngspice a table in parallel |
+| `make sizing` | prints every block's sizes from those tables |
+| `make layout` | draws the sense amplifier and the sampler into `build/layout/` |
+| `make layout-plots` | redraws `doc/sense_amp_layout.png` and `doc/sampler_layout.png` from the GDS (needs `$PYTHON_EXE` with klayout) |
+| `make logic` | runs the logic bench |
+| `make gain-mismatch` | gain bench over 20 fixed-seed mismatch samples at tt, recorded in `runs/gain_mismatch.txt` |
+| `make zero-mismatch` | zero bench over 60 fixed-seed mismatch samples at slow_cold on the drawn blocks, with least, greatest, mean, sigma and margins, recorded in `runs/zero_mismatch.txt` |
 
 ## Layout of the repository
 
@@ -91,6 +99,7 @@ gain bench over 20 fixed-seed mismatch samples and records the result in
 | `rtl/` | the control and its d_cosim wrapper |
 | `benches/` | ngspice decks named as the figures they print, and the logic bench |
 | `sizing/` | table sweeps and one sizing script a block |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | project tests (pytest); `tests/cases/` holds inputs the project writes |
-| `doc/` | design review and design notes |
+| `layout/` | one Magic script a drawn block, and the script that draws their pictures |
+| `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, and the pending list |
+| `tests/` | project tests (pytest); `tests/cases/` holds inputs the project writes and `tests/faults/` the planted faults |
+| `doc/` | design review, design notes and the layout pictures |
