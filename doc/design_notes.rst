@@ -66,6 +66,19 @@ Hold node follows the ramp
   64. The coupling stays in the design as a gain term that the gain trim
   removes; a smaller input pair would reduce it at the cost of offset.
 
+Ramp reset between the samples
+  Every held sample sits below VCMH by a fixed amount, because the ramp reset
+  at count 4 pulls the ramp from its top back to VCMH while X and H float
+  together, and the sense amplifier's input pair couples 1.6% of that step
+  onto them. The zero bench prints the held level against VCMH just before
+  the first valid conversion (extracted sense amplifier and sampler, runs by
+  hand): -5.84 mV at tt (4.6 codes of 1.26 mV) and -4.69 mV at fast_hot
+  (3.3 codes of 1.41 mV). The step bench of the CI run reads the same
+  moment as -5.84, -4.04 and -4.69 mV at tt, slow_cold and fast_hot. The
+  term is the same for every code at one corner, because the ramp always
+  runs all 256 steps, so the zero trim removes it. It is part of the
+  zero-code budget, and the zero codes of the CI run lie within it.
+
 Preamplifier
 ------------
 
@@ -169,10 +182,18 @@ Known limits of the first cut
 
 - The bias draws 7.5 uA against the 5 uA of the power budget. A low-density
   core with an output branch into the unit held the preamplifier gain flattest
-  over the corners (noise bench, schematic). Channel power is still 106.4 uW
-  at tt (CI run, step bench, schematic).
-- The sense amplifier takes about 15 uA at 25 MHz and tt, against about 12 uA
-  in the budget (resolve bench run by hand, schematic).
+  over the corners (noise bench, schematic). Channel power is still 107.7 uW
+  at tt (CI run of a9e606e, step bench, extracted sense amplifier and sampler).
+- The drawn sense amplifier takes 17.1 uA at 25 MHz and tt from a 2.5 uA unit,
+  against about 12 uA in the budget (block resolve bench in the CI run of
+  a9e606e, extracted).
+- The sampler's pedestal at zero input is -0.69 to -0.78 mV over the corners
+  against the +-1 mV row (sampler configuration in the same CI run,
+  extracted). The hold gate's charge sets most of it, and the margin is
+  0.22 mV.
+- In the CI run of a9e606e ngspice noted that the zero bench's operating point
+  converged only through its transient fallback in some mismatch samples. The
+  bench holds reset for 10 us after it, and every sample gave a zero code.
 - In 10 mismatch samples at tt the preamplifier's single-ended gain ranged from
   23.2 to 26.1, sigma 3.7% (noise bench run by hand, schematic). It comes
   mostly from the single reference unit of the bias and the core's threshold

@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=800, help="pixels")
+    parser.add_argument("--size", type=int, default=600, help="pixels along the longer side")
     args = parser.parse_args()
 
     properties = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / LAYER_PROPERTIES
@@ -37,8 +37,8 @@ def main():
     box = view.cellview(0).layout().top_cell().dbbox()
     if box.empty():
         raise SystemExit(f"{args.gds}: the top cell is empty")
-    height = max(200, round(args.width * box.height() / box.width()))
-    view.save_image(args.png, args.width, height)
+    scale = args.size / max(box.width(), box.height())
+    view.save_image(args.png, max(100, round(box.width() * scale)), max(100, round(box.height() * scale)))
     print(f"{args.png}: {box.width():.1f} x {box.height():.1f} um")
     return 0
 

@@ -35,29 +35,41 @@ ngspice's d_cosim.
 
 ## Results
 
-All figures are from transistor-level schematics (no block is drawn yet), with the control
-acting through d_cosim. They come from one CI run of `signoff run signoff/channel.toml` on a
-clean clone of commit 97365cf (verdict SIGNOFF OPEN, with the open rows in `signoff/pending`),
-except where the table names another run.
+The sense amplifier and the sampler are drawn (`layout/`), DRC and LVS clean, and every bench
+that contains them simulates the netlists that signoff extracts from their layouts (capacitance
+only). The other blocks are still schematics. The control acts through d_cosim. Figures come from
+the CI run of `.ci/run` on a clean clone of commit a9e606e (verdicts: channel SIGNOFF OPEN with
+the open rows in `signoff/pending`, sense_amp and sampler SIGNOFF PASS), except where the table
+names another run.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt |
-| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | CI, step bench |
-| Channel power, tt, bench bias excluded | at most 220 uW | 106.4 uW | CI, step bench at tt |
-| Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) |
-| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench |
-| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 25 to 32 | CI, zero bench (schematic sense amplifier and sampler) |
-| Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 1.55 to 1.76 ns | CI, resolve bench (schematic) |
-| Gain test against detector gain | at most 2% | 0.37 to 0.42% | CI, gain bench |
-| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.66% | `make gain-mismatch`, recorded in `runs/gain_mismatch.txt` |
-| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench |
-| Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench |
-| Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench |
-| Ramp start against VCMH minus 32 codes, slow_cold | at most 0.25 code | 0.17 | CI, ramp bench |
-| Logic bench failures and unknowns | 0 | 0 and 0 | CI, logic bench (Icarus) |
-| Model against transistors | at most 2 codes | not built | pending |
-| Control through the OpenROAD flow | no negative slack, no violation | not built | pending |
+| Figure | Limit | Result | Run | Netlist |
+|---|---|---|---|---|
+| 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt | extracted sense amplifier and sampler |
+| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
+| Channel power, tt, bench bias excluded | at most 220 uW | 107.7 uW | CI, step bench at tt | extracted sense amplifier and sampler |
+| Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
+| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
+| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 27 to 35 | CI, zero bench | extracted sense amplifier and sampler |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | see the record | `make zero-mismatch`, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
+| Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
+| Gain test against detector gain | at most 2% | 0.38 to 0.42% | CI, gain bench | extracted sense amplifier and sampler |
+| Gain test over 20 mismatch samples, tt | at most 2% | see the record | `make gain-mismatch`, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler |
+| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench | extracted sense amplifier and sampler |
+| Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
+| Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
+| Ramp start against VCMH minus 32 codes, slow_cold, after a whole conversion | at most 0.25 code | 0.17 | CI, ramp bench | schematic |
+| Logic bench failures and unknowns | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
+| Sense amplifier offset without mismatch, every corner | -0.5 to +0.5 mV | -0.20 (fast_hot) to -0.02 mV (slow_cold) | CI, sense_amp configuration, block resolve bench | extracted sense amplifier |
+| Sampler pedestal at zero input, every corner | -1 to +1 mV | -0.78 (tt) to -0.69 mV (slow_cold) | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
+| DRC and LVS, sense amplifier and sampler | zero errors, match | clean, match | CI, both block configurations | layout |
+| Planted faults (start-up gate, crossed pair gate) | caught | both caught | CI, channel and sense_amp configurations | schematic and layout |
+| Model against transistors | at most 2 codes | not built | pending | |
+| Control through the OpenROAD flow | no negative slack, no violation | not built | pending | |
+
+The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 132.4 um by
+119.5 um (sampler, 15809 um2).
+
+![sense amplifier](doc/sense_amp_layout.png) ![sampler](doc/sampler_layout.png)
 
 ## Tools
 
