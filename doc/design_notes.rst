@@ -200,3 +200,23 @@ Known limits of the first cut
   mismatch, and the gain trim removes it. No row holds it.
 - The ramp starts 0.37 code off at tt and 0.40 at fast_hot, against 0.17 at
   slow_cold where the plan sets 0.25 (ramp bench, schematic).
+- CI takes longer than its 30-minute target on 8 cores: 36.5 min on a9e606e
+  (219 CPU-min) and 39.5 min on af6eeb9, which ran beside a niced mismatch
+  run. The channel's sign-off takes 33 to 36 min of it. A zero bench sample
+  now costs 5.8 CPU-min, the gain bench 10.8 and the step bench 9 (CI run of
+  a9e606e), against 1.8 to 3.2, 3.5 and 4 in the first cut. On a zero bench
+  cut to 21 us (analysis time, runs by hand), the schematic changes (ramp
+  mirror units as separate instances, the split input pairs and load strips)
+  made tt 42% slower (182 s against 128 s), the extracted blocks added about
+  10% at tt (a full-length run against the cut one, scaled), and both
+  together made slow_cold 65% slower. KLU took 17% off
+  and stays. The gear method was slower, a shared cascode node in the ramp
+  mirror saved nothing, and the bench order in the configuration does not
+  change the order in which the runs start. A zero run simulates 514
+  decisions of the sense amplifier, which we expect to set most of its time
+  (not measured).
+- The gain bench over 20 mismatch samples (``make gain-mismatch``) was last
+  recorded on 97365cf, on schematics and before the ramp mirror was split into
+  units: 0.16 to 0.66%. A rerun beside a CI run lost its runs to the
+  30-minute limit of a run, and the rerun on the drawn blocks is still to be
+  made.

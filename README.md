@@ -40,7 +40,8 @@ that contains them simulates the netlists that signoff extracts from their layou
 only). The other blocks are still schematics. The control acts through d_cosim. Figures come from
 the CI run of `.ci/run` on a clean clone of commit a9e606e (verdicts: channel SIGNOFF OPEN with
 the open rows in `signoff/pending`, sense_amp and sampler SIGNOFF PASS), except where the table
-names another run.
+names another run. A second CI run on af6eeb9 gave the same figures and verdicts. Both runs took
+longer than the 30 minutes planned for CI (36.5 and 39.5 min, see the design notes).
 
 | Figure | Limit | Result | Run | Netlist |
 |---|---|---|---|---|
@@ -53,7 +54,7 @@ names another run.
 | Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | see the record | `make zero-mismatch`, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
 | Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
 | Gain test against detector gain | at most 2% | 0.38 to 0.42% | CI, gain bench | extracted sense amplifier and sampler |
-| Gain test over 20 mismatch samples, tt | at most 2% | see the record | `make gain-mismatch`, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler |
+| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.66% | `make gain-mismatch` on 97365cf, `runs/gain_mismatch.txt`; not yet rerun after the ramp change and the drawing | schematic |
 | Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench | extracted sense amplifier and sampler |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
