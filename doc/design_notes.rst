@@ -79,6 +79,14 @@ Ramp reset between the samples
   runs all 256 steps, so the zero trim removes it. It is part of the
   zero-code budget, and the zero codes of the CI run lie within it.
 
+Zero code over 60 samples
+  ``make zero-mismatch`` runs the zero bench at slow_cold on 60 fixed-seed
+  mismatch samples with the extracted sense amplifier and sampler
+  (``runs/zero_mismatch.txt``). The zero code lies between 27 and
+  35, with mean 30.217 and sigma 1.941 codes. The least code is
+  11 codes above 16 and the mean 7.33 sigma above it; the greatest is
+  13 codes below 48 and the mean 9.16 sigma below it.
+
 Preamplifier
 ------------
 

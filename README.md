@@ -51,7 +51,7 @@ longer than the 30 minutes planned for CI (36.5 and 39.5 min, see the design not
 | Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
 | Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
 | Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 27 to 35 | CI, zero bench | extracted sense amplifier and sampler |
-| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | see the record | `make zero-mismatch`, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 27 to 35, mean 30.2, sigma 1.94 | `make zero-mismatch`, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
 | Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
 | Gain test against detector gain | at most 2% | 0.38 to 0.42% | CI, gain bench | extracted sense amplifier and sampler |
 | Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.66% | `make gain-mismatch` on 97365cf, `runs/gain_mismatch.txt`; not yet rerun after the ramp change and the drawing | schematic |
