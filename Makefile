@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout layout-plots test gain-mismatch zero-mismatch clean
+.PHONY: all typical tables sizing layout layout-plots test gain-mismatch zero-mismatch crossed-corners clean
 
 all: typical
 
@@ -56,6 +56,17 @@ zero-mismatch: rtl layout
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) zero --corner slow_cold --samples 60 | tee runs/zero_mismatch.txt
 	$(PYTHON) benches/mismatch_summary.py $(ZERO_RUNS) code --low 16 --high 48 --expect 60 | tee -a runs/zero_mismatch.txt
+
+# each block's shortest bench once at the corners that the specification's ranges allow and the
+# three locked ones do not cross (signoff/crossed/channel.toml), without mismatch
+CROSSED = signoff/crossed/channel.toml
+CROSSED_CORNERS = slow_hot,slow_cold_high,fast_hot_low,fast_cold,slow_cold_low_rc,fast_hot_high_rc,sf_cold,fs_cold
+CROSSED_BENCHES = startup noise ramp sense_amp sampler step gain
+
+crossed-corners: rtl layout
+	mkdir -p runs
+	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	    --out build/signoff/crossed | grep -v '^a[a-z]*#branch' | tee runs/crossed_corners.txt
 
 test:
 	.ci/run

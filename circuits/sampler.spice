@@ -36,7 +36,12 @@ xclampn X CLAMP VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 
 xclampp X CLAMP_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * HOLD X TO H
-* lvt gate for 20 ns with Ch at slow_cold; small, for little injection onto Ch
-xholdn H HOLD X VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The pedestal that H keeps is the hold gate's injection as it opens. The NMOS's channel charge grows
+* with the supply and the PMOS's does not, so the NMOS is half the PMOS's width: the pedestal then
+* stays within -0.7 to +0.4 mV over the locked and crossed corners (-1.2 mV at ff, 1.98 V, -40 C with
+* equal widths). The gate's resistance at most doubles, to 40 ns with Ch at slow_cold, far inside
+* the microseconds that H has to follow X.
+xholdn H HOLD X VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* lvt, for 20 ns with Ch at slow_cold
 xholdp H HOLD_B X VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends sampler

@@ -191,7 +191,7 @@ proc drop {x top net} {
 foreach {name generator width length x pad stripe bottom gate left right control} {
     clampp pfet_01v8_lvt 3   0.35 -6 0.32 0.89 -1.68  1.755 VCMH X    CLAMP_B
     holdp  pfet_01v8_lvt 1.5 0.35 -2 0.32 0.89 -0.93  1.005 X    H    HOLD_B
-    holdn  nfet_01v8_lvt 1.5 0.15  2 0.22 0.79 -0.905 0.985 H    X    HOLD
+    holdn  nfet_01v8_lvt 0.75 0.15 2 0.22 0.79 -0.53  0.61  H    X    HOLD
     clampn nfet_01v8_lvt 3   0.15  6 0.22 0.79 -1.655 1.735 X    VCMH CLAMP
 } {
     place sky130_fd_pr__$generator $name $x $row_y w $width l $length guard 1 \

@@ -70,12 +70,15 @@ module control (
     // analog switches.
     logic decide;   // comparator clock enable, one clock ahead of its pulse
 
+    // Reset also holds the ramp at VCMH, so the conversion after release starts
+    // from a known level and leaves the ramp at its usual top for the first
+    // valid code's ramp reset.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             mod       <= 1'b0;
             clamp     <= 1'b1;
             hold      <= 1'b1;
-            ramp_rst  <= 1'b0;
+            ramp_rst  <= 1'b1;
             ramp_dn   <= 1'b0;
             ramp_run  <= 1'b0;
             decide    <= 1'b0;

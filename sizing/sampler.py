@@ -38,7 +38,8 @@ def sizes():
     return capacitors | {
         "xclampn": mos(clamp_w, 0.15),
         "xclampp": mos(clamp_w, 0.35),
-        "xholdn": mos(hold_w, 0.15),
+        # half the PMOS width, so the channel charges at VCMH balance over supply (pedestal)
+        "xholdn": mos(round_to_grid(hold_w / 2), 0.15),
         "xholdp": mos(hold_w, 0.35),
     }
 

@@ -106,11 +106,11 @@ def near(time, expected):
     return abs(time - expected) <= SLACK_PS
 
 
-def test_reset_holds_mod_low_and_both_switches_closed(waves, marks):
+def test_reset_holds_mod_low_and_the_clamp_hold_and_ramp_reset_closed(waves, marks):
     start, _ = marks
     time = start - CLOCK_PS
     expected = {name: "0" for name in OUTPUTS}
-    expected.update(clamp="1", hold="1")
+    expected.update(clamp="1", hold="1", ramp_rst="1")
     assert {name: waves.value(name, time) for name in OUTPUTS} == expected
 
 

@@ -163,7 +163,7 @@ module tb_control;
 
     function automatic logic [6:0] table_phases(input int count);
         // mod clamp hold ramp_rst ramp_dn ramp_run comp_clk
-        if (count < 0) return 7'b0110000;
+        if (count < 0) return 7'b0111000;
         return {count <= 311,
                 count >= 312 && count <= 620,
                 count >= 572 || count <= 308,
@@ -344,7 +344,7 @@ module tb_control;
     endtask
 
     task automatic check_reset_values();
-        if ({mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk, test_zero, test_sel, valid} !== 10'b0110000000
+        if ({mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk, test_zero, test_sel, valid} !== 10'b0111000000
             || code !== 8'd0 || code_mode !== 2'b00)
             fail($sformatf("reset outputs %b code %0d code_mode %b",
                            {mod, clamp, hold, ramp_rst, ramp_dn, ramp_run, comp_clk, test_zero, test_sel, valid},
