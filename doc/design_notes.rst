@@ -71,13 +71,29 @@ Ramp reset between the samples
   at count 4 pulls the ramp from its top back to VCMH while X and H float
   together, and the sense amplifier's input pair couples 1.6% of that step
   onto them. The zero bench prints the held level against VCMH just before
-  the first valid conversion (extracted sense amplifier and sampler, runs by
-  hand): -5.84 mV at tt (4.6 codes of 1.26 mV) and -4.69 mV at fast_hot
-  (3.3 codes of 1.41 mV). The step bench of the CI run reads the same
-  moment as -5.84, -4.04 and -4.69 mV at tt, slow_cold and fast_hot. The
-  term is the same for every code at one corner, because the ramp always
-  runs all 256 steps, so the zero trim removes it. It is part of the
-  zero-code budget, and the zero codes of the CI run lie within it.
+  the first valid conversion (extracted sense amplifier and sampler, ``signoff
+  sim signoff/channel.toml zero --corner tt,slow_cold,fast_hot --samples 0``
+  on 35fc99c): -5.49 mV at tt, -4.45 mV at slow_cold and -6.27 mV at
+  fast_hot. The term is the same for every code at one corner, because the
+  ramp always runs all 256 steps, so the zero trim removes it. It is part of
+  the zero-code budget.
+
+First valid code after reset
+  The control used to leave the ramp floating during reset. Its level at
+  release was then whatever the operating point gave, and the conversion after
+  release, which is never flagged valid, could end well below the ramp's usual
+  top. The ramp reset before the first valid code then moved the held sample
+  by a different amount. A change of the hold gate's width that moved only the
+  operating point showed it: at tt the ramp sat at 652 mV instead of 1041 mV
+  before that reset, the held level went from -5.84 to +0.07 mV and the first
+  zero code from 29 to 34 (zero bench at tt, runs by hand with the waveforms
+  of the ramp, X and H). Reset now also closes the ramp reset gate, so the
+  conversion after release starts at VCMH. It skips the pre-discharge, so it
+  ends about 30 mV above the usual top (257 steps of 1.25 mV at tt), and the
+  first valid code's ramp reset is that much larger than in the codes after
+  it. The held level of the first valid code at tt, -5.49 mV, lies within
+  0.1 mV of the earlier -5.84 mV less the 0.45 mV that the narrower hold gate
+  took off the pedestal.
 
 Zero code over 60 samples
   ``make zero-mismatch`` runs the zero bench at slow_cold on 60 fixed-seed
@@ -151,6 +167,21 @@ Wiring on the sampler's plates
   plates. Magic counts it beside the MIM model, so it is probably counted
   twice. It raises Cs and Ch alike, and the extracted ratio Cs/(Cs+Ch+Cp) is
   0.789 against 0.7905 in the sizing.
+
+Pedestal at crossed corners
+  At 1.98 V and -40 C the sampler's pedestal at zero input was -1.12 mV with
+  ss devices and -1.23 mV with ff devices, outside the +-1 mV row, although
+  the three locked corners read -0.78 to -0.69 mV (sampler bench at the
+  crossed corners, extracted). The same bench stopped at each phase showed
+  that at ff, 1.98 V, -40 C the clamp's opening moved X and H by -0.39 mV and
+  the hold gate's opening moved H by -0.85 mV. The hold NMOS's channel charge
+  and its gate feedthrough grow with the supply, while the PMOS's channel
+  charge, with its gate going from 0 V and its source at VCMH, does not.
+  A longer hold PMOS made it worse (-1.43 mV with 0.7 um). The hold NMOS is
+  now half the PMOS's width, 0.75 um. The drawn sampler then reads -0.39 to
+  -0.10 mV at the locked corners and -0.63 to +0.32 mV at the crossed ones,
+  and the sampler configuration keeps a row (``pedestal_crossed``) at 1.62
+  and 1.98 V and at -40 and 85 C on each of its corners.
 
 Wrong top cell
   The first sense amplifier script loaded a cell named sense_amp, and Magic
