@@ -89,11 +89,11 @@ First valid code after reset
   zero code from 29 to 34 (zero bench at tt, runs by hand with the waveforms
   of the ramp, X and H). Reset now also closes the ramp reset gate, so the
   conversion after release starts at VCMH. It skips the pre-discharge, so it
-  ends about 30 mV above the usual top (257 steps of 1.25 mV at tt), and the
-  first valid code's ramp reset is that much larger than in the codes after
-  it. The held level of the first valid code at tt, -5.49 mV, lies within
-  0.1 mV of the earlier -5.84 mV less the 0.45 mV that the narrower hold gate
-  took off the pedestal.
+  ends 32 steps (about 40 mV at tt) above the usual top. The input device on
+  the H side is off that far above H, so the extra swing reaches H only
+  through overlap capacitance. The held level of the first valid code at tt,
+  -5.49 mV, lies within 0.1 mV of the earlier -5.84 mV less the 0.45 mV that
+  the narrower hold gate took off the pedestal.
 
 Zero code over 60 samples
   ``make zero-mismatch`` runs the zero bench at slow_cold on 60 fixed-seed
@@ -181,7 +181,12 @@ Pedestal at crossed corners
   now half the PMOS's width, 0.75 um. The drawn sampler then reads -0.39 to
   -0.10 mV at the locked corners and -0.63 to +0.32 mV at the crossed ones,
   and the sampler configuration keeps a row (``pedestal_crossed``) at 1.62
-  and 1.98 V and at -40 and 85 C on each of its corners.
+  and 1.98 V and at -40 and 85 C on each of its corners. Over the VCMH range
+  of 0.7 to 0.8 V the pedestal stays between -0.71 mV (ff, 1.98 V, -40 C,
+  VCMH 0.7 V) and +0.49 mV (ff, 1.62 V, 85 C, VCMH 0.8 V) (``signoff sim
+  signoff/crossed/channel.toml sampler --corner
+  fast_cold,slow_cold_high,fast_hot_low,tt --samples 0 --at
+  vcmh_level=0.7,0.8``, extracted).
 
 Wrong top cell
   The first sense amplifier script loaded a cell named sense_amp, and Magic

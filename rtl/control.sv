@@ -71,8 +71,8 @@ module control (
     logic decide;   // comparator clock enable, one clock ahead of its pulse
 
     // Reset also holds the ramp at VCMH, so the conversion after release starts
-    // from a known level and leaves the ramp at its usual top for the first
-    // valid code's ramp reset.
+    // from a known level and the ramp reset before the first valid code starts
+    // near the ramp's usual top.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             mod       <= 1'b0;
