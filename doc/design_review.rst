@@ -13,6 +13,16 @@ phases), and run with other steps, VCMH and VCMI levels. That review brought
 cases 9 to 12. One change it first proposed, moving the ramp reset ahead of
 the off sample (case 10), was withdrawn after a further reading.
 
+Runs of each block's shortest bench at corners that cross process, supply,
+temperature and the passives (design notes, Crossed corners) brought cases 13
+and 14. Both changes were then read independently against the specification
+and the plan, by hand and without simulation: the ramp's range after release,
+the reset gate's time constant, reset during a conversion and during the
+supply ramp, the hold gate's resistance at slow_cold over the VCMH range,
+kT/C, and injection mismatch. That reading found no fault in the circuits; it
+corrected one comment in the control and asked for the pedestal over the VCMH
+range, which the design notes now give.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 28
@@ -139,3 +149,30 @@ the off sample (case 10), was withdrawn after a further reading.
      - Every mirror unit and its cascode is a separate instance, as the
        preamplifier tails are.
      - ``make gain-mismatch`` and the ``zero_code`` samples
+   * - 13
+     - First valid code after reset. The ramp floated during reset, so its
+       level at release came from the operating point. The conversion after
+       release then ended wherever that level led (652 mV instead of 1041 mV
+       at tt in one run), and the ramp reset before the first valid code
+       moved the held sample by +1.7 mV instead of -6.4 mV. The first zero
+       code at tt read 34 in that run, and 29 in a run whose ramp reached its
+       top.
+     - minor
+     - Reset also closes the ramp reset gate, so the conversion after release
+       starts at VCMH and ends 32 steps above the usual top. The input
+       device on the H side is off that far above H, so the extra swing
+       reaches H only through overlap capacitance, about 0.1 mV.
+     - ``zero_code`` and ``step_code`` (both read the first valid code); the
+       logic bench's reset values
+   * - 14
+     - Hold gate injection at high supply. With equal NMOS and PMOS widths the
+       hold gate's opening left -0.85 mV on H at ff, 1.98 V, -40 C, and the
+       pedestal reached -1.12 mV (ss) and -1.23 mV (ff) at 1.98 V and -40 C,
+       outside the sampler's +-1 mV row, while the locked corners read -0.78
+       to -0.69 mV.
+     - minor
+     - The hold NMOS is half the PMOS's width (0.75 um). The pedestal is
+       -0.63 to +0.32 mV at the crossed corners and -0.71 to +0.49 mV over
+       VCMH 0.7 to 0.8 V.
+     - ``pedestal`` and ``pedestal_crossed`` in the sampler configuration;
+       ``make crossed-corners``
