@@ -45,7 +45,7 @@ layout-plots: layout
 
 # RECORDED RUNS
 # Each record starts with the commit that it ran on.
-RECORD_HEAD = echo "\# make $@ on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u +%F)"
+RECORD_HEAD = echo "\# make $@ on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ' with uncommitted changes outside runs/'), $$(date -u +%F)"
 # gain bench over 20 fixed-seed mismatch samples at tt, for the divider ratio
 gain-mismatch: rtl
 	mkdir -p runs
