@@ -29,8 +29,6 @@ save v(CLK) v(COMP) v(INN) v(VDD) i(vsense)
 
 * OFFSET SEARCH
 * Eleven halvings of 32 mV leave 16 uV. Each step reads the decision just before the next rising edge.
-* Only that decision is read, so the search lets the time step grow to 200 ps; the two timed
-* decisions below keep 50 ps.
 let low = -16m
 let high = 16m
 let step = 0
@@ -38,7 +36,7 @@ while step < 11
   let middle = (low + high) / 2
   alterparam test = $&middle
   reset
-  tran 50p 140n 0 200p
+  tran 50p 140n
   meas tran supply find v(VDD) at=1n
   meas tran decision find v(COMP) at=139n
   if decision > supply / 2
