@@ -103,6 +103,13 @@ Zero code over 60 samples
   11 codes above 16 and the mean 7.33 sigma above it; the greatest is
   13 codes below 48 and the mean 9.16 sigma below it.
 
+Gain test over 20 samples
+  ``make gain-mismatch`` runs the gain bench at tt on 20 fixed-seed mismatch
+  samples with the extracted sense amplifier and sampler
+  (``runs/gain_mismatch.txt``, on e7341a7). The gain test lies within 0.16
+  to 0.65% of the detector gain, sigma 0.14%, against the 2% row. The
+  nominal runs read 0.39% at VCMI 0.9 V and at 0.891 V.
+
 Preamplifier
 ------------
 
@@ -221,20 +228,143 @@ Load resistors in strips
   makes four strips equal to one load (17.32 um against 18.16 um for a plain
   quarter), and the schematic is written as the four strips in series.
 
+Crossed corners
+---------------
+
+The locked corners tie slow devices to cold, low supply and high passives,
+and fast devices to hot, high supply and low passives. ``make
+crossed-corners`` runs each block's shortest bench once, without mismatch, at
+eight corners that the specification's ranges allow and those three do not
+cross (``signoff/crossed/channel.toml``, ``runs/crossed_corners.txt``, on
+35fc99c, the sense amplifier rerun on cb21d7e). The drawn blocks are
+extracted and the others are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step codes (zero)
+     - Gain error
+     - Pedestal
+     - Ramp start
+     - Offset, resolve
+   * - ss, 1.62 V, 85 C, RC high
+     - 72 (33)
+     - 0.54%
+     - -0.13 mV
+     - 0.32 code
+     - +0.01 mV, 1.96 ns
+   * - ss, 1.98 V, -40 C, RC high
+     - 72 (29)
+     - 0.32%
+     - -0.63 mV
+     - 0.33 code
+     - -0.04 mV, 1.10 ns
+   * - ff, 1.62 V, 85 C, RC low
+     - 59 (34)
+     - 0.64%
+     - +0.32 mV
+     - 0.35 code
+     - -0.20 mV, 1.78 ns
+   * - ff, 1.98 V, -40 C, RC low
+     - 58 (29)
+     - 0.33%
+     - -0.59 mV
+     - 0.40 code
+     - -0.13 mV, 0.81 ns
+   * - ss, 1.62 V, -40 C, RC low
+     - 55 (30)
+     - 0.49%
+     - -0.48 mV
+     - 0.17 code
+     - -0.20 mV, 2.41 ns
+   * - ff, 1.98 V, 85 C, RC high
+     - 73 (30)
+     - 0.32%
+     - -0.08 mV
+     - 0.41 code
+     - +0.05 mV, 0.92 ns
+   * - sf, 1.62 V, -40 C, RC high
+     - 69 (30)
+     - 0.34%
+     - -0.48 mV
+     - 0.41 code
+     - -0.01 mV, 1.83 ns
+   * - fs, 1.62 V, -40 C, RC high
+     - 68 (30)
+     - 0.36%
+     - +0.05 mV
+     - 0.07 code
+     - -0.01 mV, 1.68 ns
+
+The channel converts at every crossed corner, and every row that binds at
+every corner holds there: step codes 55 to 73 (32 to 128), gain errors 0.32
+to 0.64%, also with VCMI 1% low (at most 2%), input noise 15.2
+to 21.3 nV/rtHz (at most 35), bias start-up at least 1.80 uA and at most
+2.65 us. Two blocks missed a row there:
+
+- The sampler's pedestal (described above under Drawing) was mended and is
+  kept as the row ``pedestal_crossed``.
+- The ramp starts 0.32 to 0.41 code low at six of the eight corners, against
+  the 0.25 code that the plan budgets at slow_cold only, where it reads 0.17.
+  The ramp bench reads 0.37 at tt and 0.40 at fast_hot as well. The error is
+  the same in every period of a die, so the zero trim removes it, and the
+  zero code's budget carries it. It is listed and not mended. The skew
+  corners point at the PMOS side (0.41 at sf, 0.07 at fs), but the cause is
+  not yet found.
+
+The first run of the sense amplifier at these corners used an offset search
+with the time step allowed to grow to 200 ps, tried for CI time. At ss,
+1.98 V, -40 C the search settled on +1.02 mV, and the resolve test around it
+read no decision (1000 ns). The search is back at 50 ps, and the rerun reads
+-0.20 to +0.05 mV and 0.81 to 2.41 ns.
+
+CI time
+-------
+
+CI took 36.5 to 40.5 minutes against its 30-minute target on 8 cores (CI runs
+of a9e606e and af6eeb9, and the landing of a1ac9c0). The channel's sign-off
+sets it. Its runs start in the order of the locked rows, so the four gain
+runs start after the step runs, the 20 zero samples and the 50 resolve
+samples, and run on at the end. In the CI run of a9e606e (219 CPU-min) a
+zero sample cost 5.8 CPU-min, a gain run 10.8 and a step run 9, against 1.8
+to 3.2, 3.5 and 4 in the first cut. On a zero bench cut to 21 us (analysis
+time, runs by hand) the schematic changes of the drawing (ramp mirror units
+as separate instances, the split input pairs and the load strips) made tt
+42% slower (182 s against 128 s), the extracted blocks added about 10% at tt
+(a full-length run against the cut one, scaled), and both together made
+slow_cold 65% slower.
+
+- ngspice cuts trtol from its default of 7 to 1 when a deck holds XSPICE
+  bridges (every channel bench does). At trtol 3 (``set xtrtol=3`` in the
+  channel configuration) the step and gain benches at tt, slow_cold and
+  fast_hot read the same codes, held levels within 0.02 mV, power within
+  0.1 uW and gain errors within 0.006% of trtol 1, in 16 to 24% less
+  analysis time (the six runs side by side with each setting, 12 runs on 8
+  cores). At trtol 7 the zero code at slow_cold moved from 30 to 28 (zero
+  bench on a1ac9c0 through ``signoff sim``), and a run by hand at trtol 1
+  with a 1 ns maximum step also read 30.
+- The offset search at 200 ps steps halved the resolve bench's time, and
+  failed at one crossed corner (above), so it was dropped.
+- The tables, the sizing and the project tests now run beside the sign-off,
+  which needs none of them.
+- The reset change and the narrower hold gate did not change the zero
+  bench's time (530 s before and 517 s after, side by side under the CI
+  run's load, at tt).
+- KLU stays. The gear method was slower, and a shared cascode node in the
+  ramp mirror saved nothing.
+
 Known limits of the first cut
 -----------------------------
 
 - The bias draws 7.5 uA against the 5 uA of the power budget. A low-density
   core with an output branch into the unit held the preamplifier gain flattest
   over the corners (noise bench, schematic). Channel power is still 107.7 uW
-  at tt (CI run of a9e606e, step bench, extracted sense amplifier and sampler).
+  at tt (CI run of af7275f, step bench, extracted sense amplifier and
+  sampler).
 - The drawn sense amplifier takes 17.1 uA at 25 MHz and tt from a 2.5 uA unit,
   against about 12 uA in the budget (block resolve bench in the CI run of
   a9e606e, extracted).
-- The sampler's pedestal at zero input is -0.69 to -0.78 mV over the corners
-  against the +-1 mV row (sampler configuration in the same CI run,
-  extracted). The hold gate's charge sets most of it, and the margin is
-  0.22 mV.
 - In the CI run of a9e606e ngspice noted that the zero bench's operating point
   converged only through its transient fallback in some mismatch samples. The
   bench holds reset for 10 us after it, and every sample gave a zero code.
@@ -243,24 +373,13 @@ Known limits of the first cut
   mostly from the single reference unit of the bias and the core's threshold
   mismatch, and the gain trim removes it. No row holds it.
 - The ramp starts 0.37 code off at tt and 0.40 at fast_hot, against 0.17 at
-  slow_cold where the plan sets 0.25 (ramp bench, schematic).
-- CI takes longer than its 30-minute target on 8 cores: 36.5 min on a9e606e
-  (219 CPU-min) and 39.5 min on af6eeb9, which ran beside a niced mismatch
-  run. The channel's sign-off takes 33 to 36 min of it. A zero bench sample
-  now costs 5.8 CPU-min, the gain bench 10.8 and the step bench 9 (CI run of
-  a9e606e), against 1.8 to 3.2, 3.5 and 4 in the first cut. On a zero bench
-  cut to 21 us (analysis time, runs by hand), the schematic changes (ramp
-  mirror units as separate instances, the split input pairs and load strips)
-  made tt 42% slower (182 s against 128 s), the extracted blocks added about
-  10% at tt (a full-length run against the cut one, scaled), and both
-  together made slow_cold 65% slower. KLU took 17% off
-  and stays. The gear method was slower, a shared cascode node in the ramp
-  mirror saved nothing, and the bench order in the configuration does not
-  change the order in which the runs start. A zero run simulates 514
-  decisions of the sense amplifier, which we expect to set most of its time
-  (not measured).
-- The gain bench over 20 mismatch samples (``make gain-mismatch``) was last
-  recorded on 97365cf, on schematics and before the ramp mirror was split into
-  units: 0.16 to 0.66%. A rerun beside a CI run lost its runs to the
-  30-minute limit of a run, and the rerun on the drawn blocks is still to be
-  made.
+  slow_cold where the plan sets 0.25 (ramp bench, schematic), and 0.07 to
+  0.41 code off at the crossed corners (above). The cause is not found.
+- CI still takes longer than its 30-minute target: 41.4 min on af7275f
+  (260 CPU-min), with two zero runs made by hand on the machine for the
+  last 9 minutes of the zero samples. In that run a zero sample took 443 to
+  611 s of analysis time (174 min for the 20), a step run 840 to 856 s and a
+  gain run 482 to 530 s. This
+  machine runs eight simulations at about 3.3 times the rate of one: a zero
+  run at tt took 216 s with two runs on the machine and 517 to 530 s with
+  ten. The causes and what was tried are under CI time above.

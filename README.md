@@ -38,30 +38,33 @@ ngspice's d_cosim.
 The sense amplifier and the sampler are drawn (`layout/`), DRC and LVS clean, and every bench
 that contains them simulates the netlists that signoff extracts from their layouts (capacitance
 only). The other blocks are still schematics. The control acts through d_cosim. Figures come from
-the CI run of `.ci/run` on a clean clone of commit a9e606e (verdicts: channel SIGNOFF OPEN with
+the CI run of `.ci/run` on a clean clone of commit af7275f (verdicts: channel SIGNOFF OPEN with
 the open rows in `signoff/pending`, sense_amp and sampler SIGNOFF PASS), except where the table
-names another run. A second CI run on af6eeb9 gave the same figures and verdicts. Both runs took
-longer than the 30 minutes planned for CI (36.5 and 39.5 min, see the design notes).
+names another run. That run took 41.4 minutes, longer than the 30 minutes planned for CI (see
+the design notes, CI time).
 
 | Figure | Limit | Result | Run | Netlist |
 |---|---|---|---|---|
 | 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt | extracted sense amplifier and sampler |
-| 4.0 mV step, every corner | 32 to 128 codes | 57 (fast_hot) to 68 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
+| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 69 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
+| 4.0 mV step, eight crossed corners | 32 to 128 codes | 55 to 73 | `make crossed-corners` on 35fc99c, `runs/crossed_corners.txt` | extracted sense amplifier and sampler |
 | Channel power, tt, bench bias excluded | at most 220 uW | 107.7 uW | CI, step bench at tt | extracted sense amplifier and sampler |
 | Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
 | Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
-| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 27 to 35 | CI, zero bench | extracted sense amplifier and sampler |
-| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 27 to 35, mean 30.2, sigma 1.94 | `make zero-mismatch`, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
+| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 26 to 34 | CI, zero bench | extracted sense amplifier and sampler |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | ZERO_MM | ZERO_MM_RUN | extracted sense amplifier and sampler |
 | Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
-| Gain test against detector gain | at most 2% | 0.38 to 0.42% | CI, gain bench | extracted sense amplifier and sampler |
-| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.66% | `make gain-mismatch` on 97365cf, `runs/gain_mismatch.txt`; not yet rerun after the ramp change and the drawing | schematic |
+| Gain test against detector gain | at most 2% | 0.37 to 0.41% | CI, gain bench | extracted sense amplifier and sampler |
+| Gain test, eight crossed corners | at most 2% | 0.32 to 0.64% | `make crossed-corners` on 35fc99c | extracted sense amplifier and sampler |
+| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.65% | `make gain-mismatch` on e7341a7, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler |
 | Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench | extracted sense amplifier and sampler |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
 | Ramp start against VCMH minus 32 codes, slow_cold, after a whole conversion | at most 0.25 code | 0.17 | CI, ramp bench | schematic |
 | Logic bench failures and unknowns | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
-| Sense amplifier offset without mismatch, every corner | -0.5 to +0.5 mV | -0.20 (fast_hot) to -0.02 mV (slow_cold) | CI, sense_amp configuration, block resolve bench | extracted sense amplifier |
-| Sampler pedestal at zero input, every corner | -1 to +1 mV | -0.78 (tt) to -0.69 mV (slow_cold) | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
+| Sense amplifier offset without mismatch, every corner | -0.5 to +0.5 mV | -0.20 (fast_hot) to -0.02 mV | CI, sense_amp configuration, block resolve bench | extracted sense amplifier |
+| Sampler pedestal at zero input, every corner | -1 to +1 mV | -0.39 (slow_cold) to -0.10 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
+| Sampler pedestal at 1.62 and 1.98 V, -40 and 85 C, every corner | -1 to +1 mV | -0.67 (tt, 1.98 V, -40 C) to +0.32 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
 | DRC and LVS, sense amplifier and sampler | zero errors, match | clean, match | CI, both block configurations | layout |
 | Planted faults (start-up gate, crossed pair gate) | caught | both caught | CI, channel and sense_amp configurations | schematic and layout |
 | Model against transistors | at most 2 codes | not built | pending | |
@@ -103,6 +106,7 @@ Other targets:
 | `make logic` | runs the logic bench |
 | `make gain-mismatch` | gain bench over 20 fixed-seed mismatch samples at tt, recorded in `runs/gain_mismatch.txt` |
 | `make zero-mismatch` | zero bench over 60 fixed-seed mismatch samples at slow_cold on the drawn blocks, with least, greatest, mean, sigma and margins, recorded in `runs/zero_mismatch.txt` |
+| `make crossed-corners` | each block's shortest bench once at eight corners that cross process, supply, temperature and the passives (`signoff/crossed/channel.toml`), recorded in `runs/crossed_corners.txt` |
 
 ## Layout of the repository
 
@@ -113,6 +117,7 @@ Other targets:
 | `benches/` | ngspice decks named as the figures they print, and the logic bench |
 | `sizing/` | table sweeps and one sizing script a block |
 | `layout/` | one Magic script a drawn block, and the script that draws their pictures |
-| `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, and the pending list |
+| `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, the pending list, and the crossed corners (`signoff/crossed/`, run by `make crossed-corners`, not by CI) |
 | `tests/` | project tests (pytest); `tests/cases/` holds inputs the project writes and `tests/faults/` the planted faults |
 | `doc/` | design review, design notes and the layout pictures |
+| `runs/` | records of the make targets that are too long for CI, each naming its commit |
