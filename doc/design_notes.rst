@@ -98,10 +98,13 @@ First valid code after reset
 Zero code over 60 samples
   ``make zero-mismatch`` runs the zero bench at slow_cold on 60 fixed-seed
   mismatch samples with the extracted sense amplifier and sampler
-  (``runs/zero_mismatch.txt``). The zero code lies between 27 and
-  35, with mean 30.217 and sigma 1.941 codes. The least code is
-  11 codes above 16 and the mean 7.33 sigma above it; the greatest is
-  13 codes below 48 and the mean 9.16 sigma below it.
+  (``runs/zero_mismatch.txt``, on af7275f). The zero code lies between 26
+  and 34, with mean 29.683 and sigma 1.935 codes. The least code is 10
+  codes above 16 and the mean 7.07 sigma above it. The greatest is 14 codes
+  below 48 and the mean 9.46 sigma below it. The held level before the
+  conversion spreads by 0.043 mV sigma over the samples, against 0.441 mV
+  on 6a93625, before reset held the ramp at VCMH (27 to 35 codes, mean
+  30.217, sigma 1.941 then).
 
 Gain test over 20 samples
   ``make gain-mismatch`` runs the gain bench at tt on 20 fixed-seed mismatch

@@ -52,7 +52,7 @@ the design notes, CI time).
 | Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
 | Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
 | Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 26 to 34 | CI, zero bench | extracted sense amplifier and sampler |
-| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | ZERO_MM | ZERO_MM_RUN | extracted sense amplifier and sampler |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 26 to 34, mean 29.7, sigma 1.94 | `make zero-mismatch` on af7275f, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
 | Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
 | Gain test against detector gain | at most 2% | 0.37 to 0.41% | CI, gain bench | extracted sense amplifier and sampler |
 | Gain test, eight crossed corners | at most 2% | 0.32 to 0.64% | `make crossed-corners` on 35fc99c | extracted sense amplifier and sampler |
