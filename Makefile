@@ -44,13 +44,15 @@ layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # RECORDED RUNS
-# Each record starts with the commit that it ran on.
+# Each record starts with the commit that it ran on, and leaves out the bridge branch currents
+# that ngspice prints.
+DROP_BRIDGES = grep -v '^a[a-z]*\#branch'
 RECORD_HEAD = echo "\# make $@ on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ' with uncommitted changes outside runs/'), $$(date -u +%F)"
 # gain bench over 20 fixed-seed mismatch samples at tt, for the divider ratio
 gain-mismatch: rtl
 	mkdir -p runs
 	$(RECORD_HEAD) >runs/gain_mismatch.txt
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 20 | grep -v '^a[a-z]*#branch' | tee -a runs/gain_mismatch.txt
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 20 | $(DROP_BRIDGES) | tee -a runs/gain_mismatch.txt
 
 # zero bench over 60 fixed-seed mismatch samples at slow_cold, on the drawn sense amplifier and sampler
 ZERO_RUNS = build/signoff/channel.sim.zero/spec/zero
@@ -58,7 +60,7 @@ ZERO_RUNS = build/signoff/channel.sim.zero/spec/zero
 zero-mismatch: rtl layout
 	mkdir -p runs
 	$(RECORD_HEAD) >runs/zero_mismatch.txt
-	$(SIGNOFF) sim $(CONFIG) zero --corner slow_cold --samples 60 | grep -v '^a[a-z]*#branch' | tee -a runs/zero_mismatch.txt
+	$(SIGNOFF) sim $(CONFIG) zero --corner slow_cold --samples 60 | $(DROP_BRIDGES) | tee -a runs/zero_mismatch.txt
 	$(PYTHON) benches/mismatch_summary.py $(ZERO_RUNS) code --low 16 --high 48 --expect 60 | tee -a runs/zero_mismatch.txt
 
 # each block's shortest bench once at the corners that the specification's ranges allow and the
@@ -71,7 +73,7 @@ crossed-corners: rtl layout
 	mkdir -p runs
 	$(RECORD_HEAD) >runs/crossed_corners.txt
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
-	    --out build/signoff/crossed | grep -v '^a[a-z]*#branch' | tee -a runs/crossed_corners.txt
+	    --out build/signoff/crossed | $(DROP_BRIDGES) | tee -a runs/crossed_corners.txt
 
 test:
 	.ci/run
