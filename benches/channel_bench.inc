@@ -32,7 +32,10 @@ bdet det_src vcmi v={vdet}*v(window)*v(mod)/{vdd}
 rdet det_src in 10k
 
 * CLOCK, RESET AND TEST MODE
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
+* The clock reaches only the control, through a bridge that switches at VDD/2. Its triangle crosses
+* VDD/2 on breakpoints 10 ns apart, so ngspice cuts its step to 1 ns there and not to 0.1 ns as
+* after a 1 ns edge. The zero run at slow_cold reads the same code in 13% less time.
+vclk clk 0 pwl(0 {vdd/2} 10n {vdd} 20n {vdd/2} 30n 0 40n {vdd/2}) r=0
 vrst rst_n 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 vmode1 mode1 0 pwl(0 0 {mode_at} 0 {mode_at+1n} {vdd*mode1})
 vmode0 mode0 0 pwl(0 0 {mode_at} 0 {mode_at+1n} {vdd*mode0})
