@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout layout-plots test gain-mismatch zero-mismatch crossed-corners clean
+.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners psrr noise-histogram datasheet-plots clean
 
 all: typical
 
@@ -43,6 +43,10 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
+# CONTROL THROUGH THE OPENROAD FLOW
+flow:
+	bash flow/run.sh
+
 # RECORDED RUNS
 # Each record starts with the commit that it ran on, and leaves out the bridge branch currents
 # that ngspice prints.
@@ -74,6 +78,34 @@ crossed-corners: rtl layout
 	$(RECORD_HEAD) >runs/crossed_corners.txt
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out build/signoff/crossed | $(DROP_BRIDGES) | tee -a runs/crossed_corners.txt
+
+# supply rejection of the preamplifier and input network at 40 kHz, for the datasheet
+psrr:
+	mkdir -p runs
+	$(RECORD_HEAD) >runs/psrr.txt
+	$(SIGNOFF) sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --out build/signoff/psrr | tee -a runs/psrr.txt
+
+# the model's codes over 100,000 periods at tt with the sampled noise drawn from the figures of a
+# model bench run, which the target makes unless MODEL_LOG names the command.log of an earlier one
+MODEL_RUN = build/signoff/noise-histogram
+MODEL_LOG ?=
+VENV_PATH = PATH="$(CURDIR)/build/venv/bin:$$PATH"
+
+noise-histogram: rtl layout
+	mkdir -p runs doc
+	$(RECORD_HEAD) >runs/noise_histogram.txt
+	if [ -z "$(MODEL_LOG)" ]; then $(VENV_PATH) $(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_RUN) \
+	    | $(DROP_BRIDGES); fi
+	$(VENV_PATH) $(PYTHON) benches/model/histogram.py $(or $(MODEL_LOG),$(MODEL_RUN)/spec/model/tt/command.log) \
+	    --corner tt --periods 100000 --seed 1 --plot doc/noise_histogram.png | tee -a runs/noise_histogram.txt
+
+# datasheet plots: input noise and codes against the detector step at the three corners
+DATASHEET_RUN = build/signoff/datasheet
+
+datasheet-plots: rtl layout
+	mkdir -p build/signoff
+	$(SIGNOFF) sim $(CONFIG) noise model --corner tt,slow_cold,fast_hot --out $(DATASHEET_RUN) >$(DATASHEET_RUN).log
+	$(PYTHON) doc/plots.py $(DATASHEET_RUN)/spec doc
 
 test:
 	.ci/run

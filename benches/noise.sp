@@ -22,16 +22,7 @@ xmux VDD 0 IN INN VCMI TEST_IN 0 VDD 0 VDD input_mux
 xpre VDD 0 VBN IN INN OUTP OUTN preamp
 
 * SAMPLER LOADS
-* Cs on OUTP and its dummy on OUTN, four units each, far plates held at the hold common level
-xcs1 hold OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcs2 hold OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcs3 hold OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcs4 hold OUTP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcd1 hold OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcd2 hold OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcd3 hold OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcd4 hold OUTN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-vhold hold 0 0.75
+.include preamp_loads.inc
 
 .control
 set num_threads=1
@@ -69,6 +60,12 @@ noise v(OUTP, OUTN) vdet lin 1 40k 40k
 setplot noise1
 let input_nv = inoise_spectrum * 1e9
 print input_nv
+
+* SPECTRUM
+* input-referred density from 1 kHz to 10 MHz, written beside the run for the datasheet's plot
+noise v(OUTP, OUTN) vdet dec 10 1k 10meg
+setplot previous
+wrdata input_noise_spectrum.txt inoise_spectrum
 .endc
 
 .end

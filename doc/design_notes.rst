@@ -356,6 +356,96 @@ slow_cold 65% slower.
   run's load, at tt).
 - KLU stays. The gear method was slower, and a shared cascode node in the
   ramp mirror saved nothing.
+- A zero run at slow_cold, by hand and alone on the machine, took 246 s for
+  53,444 time points and 3.6 Newton iterations a point, 71% of it in device
+  evaluation. Its two conversions (after release and the valid one) hold 70%
+  of the points at about 70 a clock, where every decision of the StrongARM
+  and every edge of the comparator clock needs fine steps. The quiet parts
+  still took 25 points a clock, because the bench clock's 1 ns edges made
+  four breakpoints a clock and ngspice cuts its step to a tenth of the gap
+  after each.
+- The bench clock is now a triangle that crosses VDD/2 on breakpoints 10 ns
+  apart, so the step after each is cut to 1 ns. It reaches only the control,
+  through the bridge that switches at VDD/2. The same zero run took 214 s for
+  48,218 points and read the same code (27) and held level (within 2 uV), and
+  the step bench at tt read 64 codes and 107.75 uW as before.
+- A clock made in the digital domain (d_osc, or d_source from a file) cut
+  the reset phase to a third of its points, but the Icarus shim then reported
+  time reversals (eleven in two runs), because ngspice rejected analog steps
+  after the control had taken a clock event. It was dropped.
+
+Model and trim
+--------------
+
+Hold node follows the ramp, in the model
+  The first model took the preamplifier gain, the sampler's ratio, the
+  pedestal, the ramp reset's coupling, the ramp step and the sense
+  amplifier's offset from block runs, and read 2 codes off the channel at tt
+  and at slow_cold (model bench, extracted sense amplifier and sampler). The
+  missing term was the hold node's rise with the ramp during the conversion
+  (Hold node follows the ramp, above). The model now takes it from a short
+  .ac deck as a table of the share of the ramp that H follows, by the level
+  of H and the distance of the ramp below it. A table taken at one level of
+  H still put slow_cold 2 codes high. With the whole table the model reads
+  64, 68 and 58 codes against the channel's 64, 68 and 59 at tt, slow_cold
+  and fast_hot (model bench, runs by hand of the uncommitted model).
+
+Sense amplifier bias in the model's decks
+  The share that H follows depends on the input stage's tail current. The
+  block benches of the sense amplifier and the sampler feed it from a 2.5 uA
+  unit, which gives VBN 0.754 V at slow_cold against 0.734 V from the
+  channel's bias block, and H then rose 17% less before the crossing. The
+  model's decks bias the sense amplifier from the channel's bias block. The
+  block rows (offset, pedestal) are still judged with the unit, so at
+  more tail current than the channel gives.
+
+Trim words
+  The gain word was first planned as 10 bits with gain = word/256. Its
+  rounding moved a 64-code reading by up to 0.22 code for a part with a
+  120-code step, near the 0.25 code that the trim may spend on rounding. It is
+  11 bits with gain = word/512, which keeps the rounding under 0.11 code over
+  the 32 to 128 codes of a good part (``tests/test_trim.py``).
+
+Trim judged on the model's run
+  The model bench's channel run converts the zero test, the gain test and a
+  4.0 mV detector step in one transient (``benches/trim.sp``). The trim
+  procedure is applied to those codes in the same run, and the row
+  trimmed_step holds the result within 2 codes of 64. A trim bench of its
+  own gave the same codes (64.0, 64.0 and 65.1 after trim at tt, slow_cold
+  and fast_hot) but would have added three channel runs at the end of the
+  sign-off's queue.
+
+Supply rejection
+  The sampler takes OUTP alone. The preamplifier's loads tie to VDD, so OUTP
+  follows a supply ripple at 40 kHz by 0.90 to 0.91, and the rejection
+  referred to the detector is only 28.4 to 29.0 dB (67.6 dB between the
+  outputs; psrr bench, schematic). A 1 mV ripple locked to the chop reads as
+  up to about 1.2 codes. The same single-ended path carries the bias
+  reference's noise: at tt OUTP alone has 1.41 uV/rtHz at 40 kHz, of which
+  the difference between the outputs is 0.46, and 0.60 remains with a
+  noiseless VBN (model bench's preamplifier sweep). The sampled noise is
+  therefore 0.66 code rms (model), not the half code of the plan. A filter on
+  VBN, or a sampler on both outputs, would reduce both.
+
+Control through the flow
+------------------------
+
+Reset in the clock gate
+  Synthesis builds the comparator clock gate's latch as a NAND of clk and
+  rst_n, so rst_n entered the clock path. The timer gave it a clock-gating
+  hold check of -19.7 ns, and hold repair put 13 delay cells on rst_n. That
+  one check is removed in the constraints (hold from rst_n to the fall of
+  clk), because decide and the latch data are low throughout reset. Removal,
+  recovery, the latch's hold and the gating setup are still timed.
+
+Core margin
+  With the flow's default 1 um core margin, a met4 power stripe along the
+  core's edge left met3 via pads within spacing of the met3 pins, and the
+  router could not clear eight violations. A 5 um margin routes clean.
+
+Synthesis clock target
+  The flow passes the SDC period (40, in ns) to ABC, which reads picoseconds.
+  ABC_CLOCK_PERIOD_IN_PS is set to 40000.
 
 Known limits of the first cut
 -----------------------------

@@ -14,7 +14,7 @@ fi
 
 # SIMULATE
 # The bench stops itself by clock count, and $fatal gives a non-zero exit.
-vvp -n "$run/tb_control.vvp" > "$run/tb_control.log" 2>&1
+vvp -n "$run/tb_control.vvp" +vectors=tests/cases/control_vectors.txt > "$run/tb_control.log" 2>&1
 status=$?
 grep -vE '^(failures|unknowns) = ' "$run/tb_control.log" >&2
 if [ "$status" -ne 0 ]; then

@@ -6,9 +6,7 @@ module tb_control;
     localparam int  PERIOD      = 625;
     localparam int  MAX_CLOCKS  = 60000;
     localparam int  SHOWN       = 40;     // failure messages printed
-    localparam real GAIN_STEP   = 64.0;   // divider step at the hold node, in ramp steps
-    localparam real FRONT_END   = 7.25;   // preamplifier offset, cancelled by the sampler
-    localparam real COMP_OFFSET = 0.3;    // keeps the ramp off exact ties with the sample
+    localparam int  VECTORS_MAX = 256;
 
     // DUT
     logic       clk = 1'b0;
@@ -44,6 +42,55 @@ module tb_control;
         end
     end
 
+    // VECTORS
+    // The channel model writes the analog constants, the detector levels to
+    // convert and the code it expects for every pair of mode and level.
+    real gain_step;               // divider step at the hold node, in ramp steps
+    real front_end;               // preamplifier offset, cancelled by the sampler
+    real comp_offset;             // keeps the ramp off exact ties with the sample
+    int  vector_count = 0;
+    bit  [1:0] vector_mode [VECTORS_MAX];
+    real vector_level [VECTORS_MAX];
+    int  vector_code [VECTORS_MAX];
+    int  level_count = 0;
+    real levels [VECTORS_MAX];
+
+    task automatic load_vectors();
+        string path, keyword, line;
+        int file, mode, code;
+        real level;
+        bit [2:0] constants = 3'b000;
+        if (!$value$plusargs("vectors=%s", path)) $fatal(1, "no +vectors=FILE given");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "cannot open %s", path);
+        while ($fgets(line, file)) begin
+            if (line.len() < 2 || line[0] == "#" || $sscanf(line, "%s", keyword) != 1) continue;
+            if (keyword == "gain_step" && $sscanf(line, "%s %f", keyword, gain_step) == 2) constants[0] = 1'b1;
+            else if (keyword == "front_end" && $sscanf(line, "%s %f", keyword, front_end) == 2) constants[1] = 1'b1;
+            else if (keyword == "comparator_offset" && $sscanf(line, "%s %f", keyword, comp_offset) == 2) constants[2] = 1'b1;
+            else if (keyword == "level" && $sscanf(line, "%s %f", keyword, level) == 2 && level_count < VECTORS_MAX) begin
+                levels[level_count] = level;
+                level_count++;
+            end else if (keyword == "code" && $sscanf(line, "%s %b %f %d", keyword, mode, level, code) == 4
+                         && vector_count < VECTORS_MAX) begin
+                vector_mode[vector_count] = mode;
+                vector_level[vector_count] = level;
+                vector_code[vector_count] = code;
+                vector_count++;
+            end else $fatal(1, "%s: cannot read line '%s'", path, line);
+        end
+        $fclose(file);
+        if (constants != 3'b111 || level_count == 0 || vector_count == 0)
+            $fatal(1, "%s: constants %b, %0d levels, %0d codes", path, constants, level_count, vector_count);
+    endtask
+
+    // -1 when the vectors hold no code for this pair
+    function automatic int expected_code(input bit [1:0] mode, input real level);
+        for (int item = 0; item < vector_count; item++)
+            if (vector_mode[item] == mode && vector_level[item] == level) return vector_code[item];
+        return -1;
+    endfunction
+
     // ANALOG MODEL
     // The front end gives its offset plus the detector level in the on half
     // and the divider step while test_sel is closed, all in ramp steps at the
@@ -57,9 +104,9 @@ module tb_control;
     real ramp_start = 0.0;
     int  highs = 0;               // high decisions in this conversion
 
-    function automatic real front_end();
-        if (test_zero) return FRONT_END;
-        return FRONT_END + (mod ? detector : 0.0) + (test_sel ? GAIN_STEP : 0.0);
+    function automatic real front_end_level();
+        if (test_zero) return front_end;
+        return front_end + (mod ? detector : 0.0) + (test_sel ? gain_step : 0.0);
     endfunction
 
     always @(posedge ramp_run) begin
@@ -71,7 +118,7 @@ module tb_control;
         real ramp;
         bit  above;
         ramp = -32.0 + ($realtime - ramp_start) / CLOCK_NS;
-        above = ramp > held + COMP_OFFSET;
+        above = ramp > held + comp_offset;
         if (above) highs++;
         comp <= #3 above && highs != 2;
     end
@@ -115,15 +162,6 @@ module tb_control;
             end
         end
 
-    function automatic int expected_code(input bit [1:0] mode, input real level);
-        real sample;
-        int  steps;
-        sample = (mode == 2'b01) ? 0.0 : level + ((mode == 2'b10) ? GAIN_STEP : 0.0);
-        steps = int'($floor(sample + COMP_OFFSET)) + 32;
-        if (steps < 0) return 0;
-        if (steps > 255) return 255;
-        return steps;
-    endfunction
 
     // SAMPLES
     // Both samples of a pair must see the switches of the pair's own mode.
@@ -133,7 +171,7 @@ module tb_control;
             if (test_zero !== (pair_mode == 2'b01) || test_sel !== 1'b0 || mod !== 1'b0)
                 fail($sformatf("off sample in mode %b with mod %b test_zero %b test_sel %b",
                                pair_mode, mod, test_zero, test_sel));
-            off_level = front_end();
+            off_level = front_end_level();
             pair_off_taken = 1'b1;
         end
     end
@@ -146,7 +184,7 @@ module tb_control;
             if (test_zero !== (pair_mode == 2'b01) || test_sel !== (pair_mode == 2'b10) || mod !== 1'b1)
                 fail($sformatf("on sample in mode %b with mod %b test_zero %b test_sel %b",
                                pair_mode, mod, test_zero, test_sel));
-            held = front_end() - off_level;
+            held = front_end_level() - off_level;
             pair_detector = detector;
             pair_on_taken = 1'b1;
         end
@@ -197,7 +235,9 @@ module tb_control;
                     fail("valid code from an incomplete pair");
                 if (code_mode !== convert_mode)
                     fail($sformatf("code_mode %b, pair sampled in mode %b", code_mode, convert_mode));
-                if (code !== expected_code(convert_mode, convert_detector))
+                if (expected_code(convert_mode, convert_detector) < 0)
+                    fail($sformatf("no vector for mode %b, detector %0.1f", convert_mode, convert_detector));
+                else if (code !== expected_code(convert_mode, convert_detector))
                     fail($sformatf("code %0d, expected %0d (mode %b, detector %0.1f)", code,
                                    expected_code(convert_mode, convert_detector), convert_mode, convert_detector));
                 else begin
@@ -387,11 +427,10 @@ module tb_control;
     endtask
 
     // Each level is converted once, in the period after it is set.
-    real levels [12] = '{95.0, 96.0, -31.0, -32.0, -40.0, -1000.0, 222.0, 223.0, 224.0, 300.0, 1000.0, 0.0};
     int  wanted [9] = '{0, 1, 32, 52, 116, 127, 128, 254, 255};
 
     task automatic convert_levels();
-        foreach (levels[step]) begin
+        for (int step = 0; step < level_count; step++) begin
             wait_count(400);
             detector = levels[step];
         end
@@ -401,6 +440,7 @@ module tb_control;
     // SEQUENCE
     initial begin
         $timeformat(-9, 0, " ns", 0);
+        load_vectors();
         #1 rst_n = 1'b0;
 
         // reset with mode pins moving

@@ -1,0 +1,3 @@
+* included part
+rload VDD out 1k
+.include $ROOT/tests/cases/model_deck_nested.inc

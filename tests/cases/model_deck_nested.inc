@@ -1,0 +1,1 @@
+cload out 0 1p

@@ -1,0 +1,15 @@
+from trim.procedure import (
+    GAIN_RANGE,
+    MODE_GAIN,
+    MODE_NORMAL,
+    MODE_ZERO,
+    NORMAL_MODES,
+    OFFSET_RANGE,
+    ModeError,
+    RangeError,
+    TrimError,
+    TrimWords,
+    accepted_code,
+    apply,
+    trim_words,
+)
