@@ -86,7 +86,8 @@ The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 132.
 | SKY130A under `$PDK_ROOT` | device models, device generators and rule decks |
 | Magic 8.3 | draws the sense amplifier and the sampler from the kit's device generators (`layout/*.tcl`) |
 | Netgen and KLayout | LVS and DRC inside `signoff`; KLayout's Python module draws the layout pictures |
-| Python 3 with the packages in `requirements.txt` | sizing scripts, tables and tests; pygmid's `Lookup` reads the gm/ID tables |
+| Python 3 with the packages in `requirements.txt` | sizing scripts, tables, the model, the trim procedure, plots and tests; pygmid's `Lookup` reads the gm/ID tables |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the control through the stock sky130hd flow (`flow/run.sh`); the flow's own scripts take PyYAML from `$PYTHON_EXE` or the system Python |
 
 ## Use
 
@@ -106,6 +107,10 @@ Other targets:
 | `make logic` | runs the logic bench |
 | `make gain-mismatch` | gain bench over 20 fixed-seed mismatch samples at tt, recorded in `runs/gain_mismatch.txt` |
 | `make zero-mismatch` | zero bench over 60 fixed-seed mismatch samples at slow_cold on the drawn blocks, with least, greatest, mean, sigma and margins, recorded in `runs/zero_mismatch.txt` |
+| `make flow` | takes the control through the stock OpenROAD flow on sky130hd and prints its worst setup and hold slack and its violations |
+| `make noise-histogram` | model bench at tt, then a long record of codes with the sampled noise drawn from its figures, recorded in `runs/noise_histogram.txt` with `doc/noise_histogram.png` |
+| `make psrr` | supply rejection of the preamplifier and input network at 40 kHz at the three corners, recorded in `runs/psrr.txt` |
+| `make datasheet-plots` | noise and model benches at the three corners, then `doc/input_noise.png` and `doc/codes_vs_step.png` |
 | `make crossed-corners` | each block's shortest bench once at eight corners that cross process, supply, temperature and the passives (`signoff/crossed/channel.toml`), recorded in `runs/crossed_corners.txt` |
 
 ## Layout of the repository
@@ -118,6 +123,9 @@ Other targets:
 | `sizing/` | table sweeps and one sizing script a block |
 | `layout/` | one Magic script a drawn block, and the script that draws their pictures |
 | `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, the pending list, and the crossed corners (`signoff/crossed/`, run by `make crossed-corners`, not by CI) |
+| `model/` | the model of the channel's codes and noise, with parameters from block runs |
+| `trim/` | the production trim procedure: trim words from the zero-test and gain-test codes |
+| `flow/` | the control through the stock OpenROAD flow: configuration, constraints and the report reader |
 | `tests/` | project tests (pytest); `tests/cases/` holds inputs the project writes and `tests/faults/` the planted faults |
-| `doc/` | design review, design notes and the layout pictures |
+| `doc/` | datasheet, design review, design notes, the plots and the scripts that make them |
 | `runs/` | records of the make targets that are too long for CI, each naming its commit |
