@@ -104,7 +104,7 @@ DATASHEET_RUN = build/signoff/datasheet
 
 datasheet-plots: rtl layout
 	mkdir -p build/signoff
-	$(SIGNOFF) sim $(CONFIG) noise model --corner tt,slow_cold,fast_hot --out $(DATASHEET_RUN) >$(DATASHEET_RUN).log
+	$(VENV_PATH) $(SIGNOFF) sim $(CONFIG) noise model --corner tt,slow_cold,fast_hot --out $(DATASHEET_RUN) >$(DATASHEET_RUN).log
 	$(PYTHON) doc/plots.py $(DATASHEET_RUN)/spec doc
 
 test:
