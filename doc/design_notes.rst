@@ -373,6 +373,19 @@ slow_cold 65% slower.
   the reset phase to a third of its points, but the Icarus shim then reported
   time reversals (eleven in two runs), because ngspice rejected analog steps
   after the control had taken a clock event. It was dropped.
+- The trim procedure is judged on the model bench's channel run instead of a
+  bench of its own (Model and trim, above), which saves three channel runs.
+- The CI run of ca1500b, with the model and the flow added, took 50.2
+  minutes and 338 CPU-min. A zero sample took 387 to 580 s of analysis time
+  against 214 s alone, so eight runs side by side ran at about 3.6 times the
+  rate of one. The channel's runs held about 340 of the CPU minutes (20 zero
+  samples 158, four gain runs 53, three model runs 49, three step runs 40,
+  50 resolve samples about 35 to 40), so even packed perfectly onto 8 cores they
+  need about 42 minutes. The model runs start after the gain runs in the
+  locked order of the rows and took the last 16 minutes. Meeting 30 minutes
+  on this machine would need about 30% less work in the locked rows'
+  runs, and nothing tried so far gives that without changing what the
+  benches measure.
 
 Model and trim
 --------------
@@ -465,14 +478,18 @@ Known limits of the first cut
   23.2 to 26.1, sigma 3.7% (noise bench run by hand, schematic). It comes
   mostly from the single reference unit of the bias and the core's threshold
   mismatch, and the gain trim removes it. No row holds it.
+- The sampler bench's transfer ratio reads a little low for the channel: at
+  slow_cold the channel's held step over its OUTP step is 0.7772 against the
+  bench's 0.7720. The bench never closes its clamp, and closing it at count
+  312 pulls H down by 0.33% of X's swing through the open hold gate, which
+  partly offsets the difference (model bench's runs by hand). The model takes
+  the bench's ratio.
+- The step bench's lsb_mv comes from the first valid conversion after reset
+  and reads 0.4 to 0.5% above later conversions and the ramp bench (1.2582
+  against 1.2529 mV at tt). The model takes the ramp bench's figure.
 - The ramp starts 0.37 code off at tt and 0.40 at fast_hot, against 0.17 at
   slow_cold where the plan sets 0.25 (ramp bench, schematic), and 0.07 to
   0.41 code off at the crossed corners (above). The cause is not found.
-- CI still takes longer than its 30-minute target: 41.4 min on af7275f
-  (260 CPU-min), with two zero runs made by hand on the machine for the
-  last 9 minutes of the zero samples. In that run a zero sample took 443 to
-  611 s of analysis time (174 min for the 20), a step run 840 to 856 s and a
-  gain run 482 to 530 s. This
-  machine runs eight simulations at about 3.3 times the rate of one: a zero
-  run at tt took 216 s with two runs on the machine and 517 to 530 s with
-  ten. The causes and what was tried are under CI time above.
+- CI still takes longer than its 30-minute target: 50.2 min on ca1500b
+  (338 CPU-min), with every row met and all three configurations SIGNOFF
+  PASS. The causes and what was tried are under CI time above.

@@ -97,7 +97,8 @@ range, which the design notes now give.
      - The tester measures VCMI at its pin and sets TEST_IN 400 mV below the
        measured value. The rule goes into the trim procedure and the datasheet.
      - ``test_gain_vcmi_low`` (gain bench with VCMI at 0.891 V and TEST_IN
-       following it); the trim procedure is not built yet
+       following it); the datasheet's trim procedure (step 3); the row
+       ``trimmed_step`` on the model bench, whose TEST_IN follows VCMI
    * - 8
      - Codes after a test_mode change. A change at count 400 leaves the next
        two valid codes in the old mode; a change at count 100 or 571 leaves
@@ -106,7 +107,9 @@ range, which the design notes now give.
      - major
      - The control outputs code_mode, the mode in which the pair of each code
        was sampled, loaded with the code at count 570.
-     - logic bench (code_mode of every code after changes at several counts)
+     - logic bench (code_mode of every code after changes at several counts);
+       the trim procedure takes only codes of the wanted code_mode
+       (``tests/test_trim.py``)
    * - 9
      - Ramp reset between the samples. The clamp opens at count 621 with X
        and H at 749.4 mV. At count 4 the ramp reset pulls the ramp from

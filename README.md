@@ -38,37 +38,41 @@ ngspice's d_cosim.
 The sense amplifier and the sampler are drawn (`layout/`), DRC and LVS clean, and every bench
 that contains them simulates the netlists that signoff extracts from their layouts (capacitance
 only). The other blocks are still schematics. The control acts through d_cosim. Figures come from
-the CI run of `.ci/run` on a clean clone of commit af7275f (verdicts: channel SIGNOFF OPEN with
-the open rows in `signoff/pending`, sense_amp and sampler SIGNOFF PASS), except where the table
-names another run. That run took 41.4 minutes, longer than the 30 minutes planned for CI (see
-the design notes, CI time).
+the CI run of `.ci/run` on a clean clone of commit ca1500b, where all three configurations ended
+SIGNOFF PASS and the pending list was empty, except where the table names another run. That run
+took 50.2 minutes (338 CPU-min), longer than the 30 minutes planned for CI (design notes, CI
+time). The datasheet is `doc/datasheet.rst`.
 
 | Figure | Limit | Result | Run | Netlist |
 |---|---|---|---|---|
 | 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt | extracted sense amplifier and sampler |
-| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 69 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
+| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 68 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
 | 4.0 mV step, eight crossed corners | 32 to 128 codes | 55 to 73 | `make crossed-corners` on 35fc99c, `runs/crossed_corners.txt` | extracted sense amplifier and sampler |
-| Channel power, tt, bench bias excluded | at most 220 uW | 107.7 uW | CI, step bench at tt | extracted sense amplifier and sampler |
+| Channel power, tt, bench bias excluded | at most 220 uW | 107.75 uW | CI, step bench at tt | extracted sense amplifier and sampler |
 | Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
 | Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
+| Preamplifier gain to OUTP, -40 to 85 C | 23.75 to 26.25 | 24.21 to 25.74 | CI, noise bench | schematic |
 | Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 26 to 34 | CI, zero bench | extracted sense amplifier and sampler |
 | Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 26 to 34, mean 29.7, sigma 1.94 | `make zero-mismatch` on af7275f, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
 | Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
-| Gain test against detector gain | at most 2% | 0.37 to 0.41% | CI, gain bench | extracted sense amplifier and sampler |
+| Gain test against detector gain | at most 2% | 0.38 to 0.41% | CI, gain bench | extracted sense amplifier and sampler |
 | Gain test, eight crossed corners | at most 2% | 0.32 to 0.64% | `make crossed-corners` on 35fc99c | extracted sense amplifier and sampler |
 | Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.65% | `make gain-mismatch` on e7341a7, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler |
 | Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench | extracted sense amplifier and sampler |
+| Model's 4.0 mV code against the transistors | at most 2 codes | 0 (tt, slow_cold) and 1 (fast_hot) | CI, model bench | model; extracted sense amplifier and sampler |
+| 4.0 mV step after trim | 62 to 66 codes | 64.0 (tt, slow_cold) to 65.1 (fast_hot) | CI, model bench | extracted sense amplifier and sampler |
+| Sampled noise and NEP, tt | none | 0.66 code rms, 43.2 uV rms at the detector; NEP 18.4 pW/rtHz at 40 kHz | `make noise-histogram` on 3ff0ce4, `runs/noise_histogram.txt` | model (estimate from .noise) |
+| Supply rejection at 40 kHz, to OUTP | none | 28.4 to 29.0 dB | `make psrr` on b14bd7e, `runs/psrr.txt` | schematic |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
 | Ramp start against VCMH minus 32 codes, slow_cold, after a whole conversion | at most 0.25 code | 0.17 | CI, ramp bench | schematic |
-| Logic bench failures and unknowns | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
+| Logic bench failures and unknowns, against the model's vectors | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
+| Control through the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 9.39 ns, hold 0.15 ns, 0 violations | CI, flow bench | routed sky130hd |
 | Sense amplifier offset without mismatch, every corner | -0.5 to +0.5 mV | -0.20 (fast_hot) to -0.02 mV | CI, sense_amp configuration, block resolve bench | extracted sense amplifier |
 | Sampler pedestal at zero input, every corner | -1 to +1 mV | -0.39 (slow_cold) to -0.10 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
 | Sampler pedestal at 1.62 and 1.98 V, -40 and 85 C, every corner | -1 to +1 mV | -0.67 (tt, 1.98 V, -40 C) to +0.32 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
 | DRC and LVS, sense amplifier and sampler | zero errors, match | clean, match | CI, both block configurations | layout |
-| Planted faults (start-up gate, crossed pair gate) | caught | both caught | CI, channel and sense_amp configurations | schematic and layout |
-| Model against transistors | at most 2 codes | not built | pending | |
-| Control through the OpenROAD flow | no negative slack, no violation | not built | pending | |
+| Planted faults (start-up gate, preamplifier degeneration, counting after the crossing, crossed pair gate) | caught | all four caught | CI, channel and sense_amp configurations | schematic, RTL and layout |
 
 The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 132.4 um by
 119.5 um (sampler, 15809 um2).
