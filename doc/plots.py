@@ -10,6 +10,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import model  # noqa: E402
+from benches.model.histogram import read_run  # noqa: E402
+
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow_cold": "ss, 1.62 V, -40 C", "fast_hot": "ff, 1.98 V, 85 C"}
 SIZE = (5.0, 3.4)
 
@@ -41,32 +44,25 @@ def input_noise(runs, output):
 
 
 def model_run(path):
-    """Block figures and the transistor codes of one model bench run."""
-    import model
-
-    if not path.is_file():
-        raise SystemExit(f"plots: {path} is missing, run the model bench first")
-    text = path.read_text()
+    """Block figures, detector step and transistor codes of one model bench run."""
     try:
-        figures = model.Figures.from_text(text)
+        figures, detector_mv = read_run(path)
     except model.FigureError as error:
-        raise SystemExit(f"plots: {path}: {error}")
-    points = model.read_values(text, ["detector_mv", "transistor_zero_code", "transistor_step_code"])
-    if len(points) != 3:
+        raise SystemExit(f"plots: {error}")
+    codes = model.read_values(path.read_text(), ["transistor_zero_code", "transistor_step_code"])
+    if len(codes) != 2:
         raise SystemExit(f"plots: {path} lacks the transistor codes")
-    return figures, points
+    return figures, detector_mv, codes
 
 
 def codes_vs_step(runs, output):
-    import model
-
     figure, axes = plt.subplots(figsize=SIZE)
     steps = np.linspace(-2.5, 14.5, 69)
     for corner, label in CORNERS.items():
-        figures, points = model_run(runs / "model" / corner / "command.log")
+        figures, detector_mv, points = model_run(runs / "model" / corner / "command.log")
         codes = [model.channel_code(figures, step) for step in steps]
         line, = axes.plot(steps, codes, label=f"{label}, model")
-        axes.plot([0.0, points["detector_mv"]], [points["transistor_zero_code"], points["transistor_step_code"]],
+        axes.plot([0.0, detector_mv], [points["transistor_zero_code"], points["transistor_step_code"]],
                   "o", color=line.get_color(), markersize=4)
     axes.set_xlabel("detector step (mV)")
     axes.set_ylabel("code")
