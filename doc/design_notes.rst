@@ -113,6 +113,23 @@ Gain test over 20 samples
   to 0.65% of the detector gain, sigma 0.14%, against the 2% row. The
   nominal runs read 0.39% at VCMI 0.9 V and at 0.891 V.
 
+Noise of the sampled output
+  The first channel sampled OUTP alone and put the ramp on the sense
+  amplifier's input pair against the one hold node, while its noise row was
+  measured between OUTP and OUTN. OUTP alone also carries the bias
+  reference's and the second-stage tail's common-mode noise. The noise bench
+  of e73e8e5 with its 40 kHz line changed to ``noise v(OUTP) vdet lin 1 40k
+  40k`` (``signoff sim signoff/channel.toml noise --corner
+  tt,slow_cold,fast_hot`` in a checkout of e73e8e5, schematic) reads 36.8 to
+  58.0 nV/rtHz over the three corners at -40, 27 and 85 C, 56.8 at tt,
+  against 15.2 to 21.3 between the outputs and the specification's
+  35 nV/rtHz. The same path gave 28.4 to 29.0 dB of supply rejection at
+  40 kHz (``make psrr`` on b14bd7e). The fix is the differential sampler of
+  the channel architecture's revision 2: both outputs are sampled, the ramp
+  reaches the negative hold node through the bottom plate of its hold
+  capacitor, and the noise row is measured on the difference that the
+  sampler takes.
+
 Preamplifier
 ------------
 
