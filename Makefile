@@ -5,14 +5,14 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners psrr noise-histogram datasheet-plots clean
+.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners noise-histogram datasheet-plots clean
 
 all: typical
 
 include rtl/Makefile.inc
 
 # CHANNEL AT TYPICAL
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) step --corner tt
 
 # SIZING
@@ -78,12 +78,6 @@ crossed-corners: rtl layout
 	$(RECORD_HEAD) >runs/crossed_corners.txt
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out build/signoff/crossed | $(DROP_BRIDGES) | tee -a runs/crossed_corners.txt
-
-# supply rejection of the preamplifier and input network at 40 kHz, for the datasheet
-psrr:
-	mkdir -p runs
-	$(RECORD_HEAD) >runs/psrr.txt
-	$(SIGNOFF) sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --out build/signoff/psrr | tee -a runs/psrr.txt
 
 # the model's codes over 100,000 periods at tt with the sampled noise drawn from the figures of a
 # model bench run, which the target makes unless MODEL_LOG names the command.log of an earlier one

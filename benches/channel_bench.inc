@@ -1,5 +1,12 @@
-* Channel harness shared by the step, zero and gain benches. The including deck sets
-* step_on, step_off (detector window), mode_at, mode1, mode0 (test mode from then on) and vcmi_level.
+* Channel harness shared by the channel benches. The including deck sets step_on, step_off (detector
+* window), mode_at, mode1, mode0 (test mode from then on) and vcmi_level. A deck may set ripple_mv
+* and ripple_at (a 40 kHz ripple on VCMH from then on) after its include line.
+
+* TIMING AFTER RELEASE
+* Reset releases at 10.01 us into count 580 on the clock edge at 10.04 us. Count 0 (mod rising) comes
+* at 11.84 us and then every 25 us. Pair n is latched at count 312 of period n - 1 (the first pair at
+* release), takes its off sample at 621, its on sample at 289 of period n (23.40 us for the first
+* pair), and its code is valid at count 579 of period n (35.00, 60.00, 85.00 us).
 
 * DETECTOR
 * NMOS detector at 0.65 THz with 1 kV/W (Terahertz Integrated Circuits in Silicon Technologies, Table 3.1).
@@ -8,7 +15,7 @@
 .param rv=1000 ptx=297u gtx=100 distance=0.1 drx=1000 wavelength={299792458/650e9}
 .param pin={ptx*gtx/(4*3.14159265*distance*distance)*drx*wavelength*wavelength/(4*3.14159265)}
 .param vdet={rv*pin}
-.param vcmh_level=0.75 release=10.01u
+.param vcmh_level=0.75 release=10.01u ripple_mv=0 ripple_at=1
 
 * SOLVER
 * KLU takes about a sixth off the channel's transient runs. It is kept out of the noise bench, whose
@@ -19,7 +26,7 @@
 vdd vdd 0 {vdd}
 vvcmi vcmi_src 0 {vcmi_level}
 rvcmi vcmi_src vcmi 100
-vvcmh vcmh_src 0 {vcmh_level}
+vvcmh vcmh_src 0 dc {vcmh_level} sin({vcmh_level} {ripple_mv*1m} 40k {ripple_at} 0 0)
 rvcmh vcmh_src vcmh 100
 * the tester drives TEST_IN 400 mV below the VCMI that it measures
 vtest test_src 0 {vcmi_level-0.4}
@@ -54,6 +61,7 @@ aout [d_mod d_clamp d_hold d_ramp_rst d_ramp_dn d_ramp_run d_comp_clk d_test_zer
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * CHANNEL
+* The power row is the current from VDD alone. VCMH, VCMI and IBIAS come from the array's references.
 xchannel vdd 0 in vcmi vcmh ibias test_in clamp hold ramp_rst ramp_dn ramp_run comp_clk
 + test_zero test_sel comp channel
 .include $ROOT/circuits/channel.spice

@@ -1,4 +1,6 @@
-preamplifier and input network supply rejection at 40 kHz, referred to the detector source
+preamplifier, input network and sampler supply rejection at 40 kHz on the sampled difference, referred to the detector source
+
+.param clamp_on=0
 
 * SUPPLY AND BIAS
 vsup VDD 0 dc {vdd} ac 1
@@ -18,32 +20,35 @@ rtest tester TEST_IN 100
 * test switches off: ZERO and SEL low
 xmux VDD 0 IN INN VCMI TEST_IN 0 VDD 0 VDD input_mux
 xpre VDD 0 VBN IN INN OUTP OUTN preamp
+cw_outp OUTP 0 20f
+cw_outn OUTN 0 20f
 
 * SAMPLER LOADS
+* X and H float together behind the closed hold gate, the phase in which a ripple between the off
+* and the on sample reaches the held difference
 .include preamp_loads.inc
 
 .control
 set num_threads=1
 
-* SUPPLY TO THE OUTPUTS
-* The sampler takes OUTP alone, so the single-ended path is the one that reaches the code.
+* SUPPLY TO THE HOLD NODES AND TO OUTP
 ac lin 1 40k 40k
+let supply_held = mag(v(HP) - v(HN))
 let supply_se = mag(v(OUTP))
-let supply_diff = mag(v(OUTP) - v(OUTN))
 
-* DETECTOR TO THE OUTPUTS
+* DETECTOR TO THE HOLD NODES AND TO OUTP
 alter vsup ac = 0
 alter vdet ac = 1
 ac lin 1 40k 40k
+let signal_held = mag(v(HP) - v(HN))
 let signal_se = mag(v(OUTP))
-let signal_diff = mag(v(OUTP) - v(OUTN))
 
 * REJECTION
-* positive when the supply reaches the output less than the detector does
-let psrr_db = db(ac2.signal_se / ac1.supply_se)
-let psrr_diff_db = db(ac2.signal_diff / ac1.supply_diff)
-let supply_gain_se = ac1.supply_se
-print psrr_db psrr_diff_db supply_gain_se
+* positive when the supply reaches the sampled difference less than the detector does
+let psrr_db = db(ac2.signal_held / ac1.supply_held)
+let psrr_outp_db = db(ac2.signal_se / ac1.supply_se)
+let supply_gain_held = ac1.supply_held
+print psrr_db psrr_outp_db supply_gain_held
 .endc
 
 .end

@@ -1,7 +1,6 @@
-sense amplifier offset and resolution time from capacitive sources at the lowest input level
+sense amplifier offset and resolution time from two hold nodes at both ends of the crossing range
 
 .param vdd=1.8
-.param level=0.665 test=0 preset=-20m
 
 * SUPPLY AND BIAS
 vsup VDD 0 {vdd}

@@ -1,7 +1,6 @@
-sense amplifier alone: offset and resolution time from capacitive sources, bench bias
+sense amplifier alone: offset and resolution time from two hold nodes at both ends of the crossing range, bench bias
 
 .param vdd=1.8
-.param level=0.665 test=0 preset=-20m
 
 * SUPPLY AND BIAS
 * the nominal unit current into a unit diode, in place of the channel's bias generator

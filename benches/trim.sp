@@ -1,12 +1,12 @@
 trim: zero-test, gain-test and 4.0 mV detector codes for the trim procedure
 
-* The pairs latched at 10.04, 35.04 and 60.04 us run the zero test, the gain test and, in normal
-* mode, a 4.0 mV detector step. Their codes are valid at 45.4, 70.4 and 95.4 us.
-.param vcmi_level=0.9 step_on=61u step_off=100u mode_at=100u mode1=0 mode0=0
+* The pairs taken at the release and latched at 24.32 and 49.32 us run the zero test, the gain test
+* and, in normal mode, a 4.0 mV detector step. Their codes are valid at 35.0, 60.0 and 85.0 us.
+.param vcmi_level=0.9 step_on=55u step_off=100u mode_at=100u mode1=0 mode0=0
 .include channel_bench.inc
 
-.save v(code) v(code_mode) v(valid) v(xchannel.h)
-.tran 5n 95.6u
+.save v(code) v(code_mode) v(valid) v(xchannel.hp) v(xchannel.hn)
+.tran 5n 85.2u
 
 * CODES AND THEIR MODES
 .meas tran zero_code find v(code) when v(valid)={vdd/2} fall=1
@@ -17,15 +17,15 @@ trim: zero-test, gain-test and 4.0 mV detector codes for the trim procedure
 .meas tran step_mode find v(code_mode) when v(valid)={vdd/2} fall=3
 
 * HELD STEP
-* the zero-test and 4.0 mV samples, held from 34.9 and 84.9 us
+* the zero-test and 4.0 mV differences, held from 23.40 and 73.40 us
 .meas tran detector_mv param='vdet*1000'
-.meas tran held_zero find v(xchannel.h) at=35.0u
-.meas tran held_step find v(xchannel.h) at=85.0u
+.meas tran held_zero find par('v(xchannel.hp)-v(xchannel.hn)') at=23.476u
+.meas tran held_step find par('v(xchannel.hp)-v(xchannel.hn)') at=73.476u
 .meas tran held_mv param='(held_step-held_zero)*1000'
 
 * TEST MODE SEQUENCE
-* The harness changes test_mode only once, so both mode lines are rewritten here: 01 until 20 us,
-* 10 until 45 us, then 00. Braces are not expanded inside .control, so the level is read from the
+* The harness changes test_mode only once, so both mode lines are rewritten here: 01 through reset
+* until 20 us, 10 until 45 us, then 00. Braces are not expanded inside .control, so the level is read from the
 * supply source.
 .control
 let level = @vdd[dc]

@@ -3,9 +3,9 @@ zero: the first dark code after reset
 .param vcmi_level=0.9 step_on=100u step_off=101u mode_at=100u mode1=0 mode0=0
 .include channel_bench.inc
 
-.save v(code) v(valid) v(xchannel.h) v(xchannel.ramp)
-.tran 5n 45.6u
+.save v(code) v(valid) v(xchannel.hp) v(xchannel.hn) v(xchannel.ramp)
+.tran 5n 35.2u
 .meas tran code find v(code) when v(valid)={vdd/2} fall=1
-* held sample against VCMH, an analog figure beside the count
-.meas tran held_mv find par('(v(xchannel.h)-vcmh_level)*1000') at=35.0u
+* held difference HP - HN after the on sample and the reset gates' opening, beside the count
+.meas tran held_mv find par('(v(xchannel.hp)-v(xchannel.hn))*1000') at=23.476u
 .end

@@ -9,20 +9,22 @@ xdrv VDD VSS CLAMP HOLD RAMP_RST RAMP_DN RAMP_RUN COMP_CLK TEST_ZERO TEST_SEL
 * SIGNAL PATH
 xmux VDD VSS IN INN VCMI TEST_IN zero_t zero_b sel_t sel_b input_mux
 xpre VDD VSS VBN IN INN OUTP OUTN preamp
-xsmp VDD VSS VCMH OUTP H clamp_t clamp_b hold_t hold_b sampler
-* equal load on the other output, so both settle alike
-xdummy VDD VSS VCMH OUTN HDUMMY clamp_t clamp_b hold_t hold_b sampler
+* both outputs sampled; the negative hold capacitor rides on the ramp, the positive one on its twin
+xsmp VDD VSS VCMH OUTP OUTN HP HN TWIN RAMP clamp_t clamp_b hold_t hold_b sampler
 
 * CONVERTER
-xramp VDD VSS IBIAS VCMH rst_t rst_b dn_t dn_b run_t run_b RAMP ramp
-xsa VDD VSS VBN RAMP H clk_t COMP sense_amp
+xramp VDD VSS IBIAS VCMH rst_t rst_b dn_t dn_b run_t run_b RAMP TWIN ramp
+* COMP rises once HN, lifted by the ramp, is above HP
+xsa VDD VSS VBN HN HP clk_t COMP sense_amp
 
 * WIRING BETWEEN BLOCKS
 cw_in IN VSS 30f
 cw_inn INN VSS 20f
 cw_outp OUTP VSS 20f
 cw_outn OUTN VSS 20f
-cw_h H VSS 5f
+cw_hp HP VSS 5f
+cw_hn HN VSS 5f
 cw_ramp RAMP VSS 20f
+cw_twin TWIN VSS 20f
 cw_comp COMP VSS 5f
 .ends channel

@@ -1,4 +1,4 @@
-.subckt ramp VDD VSS IBIAS VCMH RST RST_B DN DN_B RUN RUN_B RAMP
+.subckt ramp VDD VSS IBIAS VCMH RST RST_B DN DN_B RUN RUN_B RAMP TWIN
 
 * CASCODED SOURCE FROM IBIAS
 * Every unit is its own instance with its own cascode, as drawn, so mismatch runs draw each one.
@@ -51,17 +51,26 @@ xdn RAMP DN sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xpark VCMH DN_B sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET TO VCMH
-* lvt gate for 150 ns with C_R at slow_cold passing 0.8 V, 25 time constants in RAMP_RST; small for little injection
+* lvt gate for 150 ns with C_R at slow_cold passing 0.8 V, 11 time constants from 580 to 621; small for little injection
 xrstn RAMP RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrstp RAMP RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * RAMP CAPACITOR
-* two halves of 4.69 pF for 64 codes from 4.0 mV at tt with 0.3 uA
-xcr1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=48.26 l=48.26
-xcr2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=48.26 l=48.26
+* two halves of 4.54 pF for 1.30 mV a clock with 0.3 uA, so a 4.0 mV step reads 64 codes at tt
+xcr1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
+xcr2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
+
+* TWIN
+* C_T equals C_R and has its own copy of the reset gate. The positive hold capacitor sits on it, so
+* both hold nodes float on equal capacitors once RST falls and the two gates' turn-off charges cancel.
+xtrstn TWIN RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrstp TWIN RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xct1 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
+xct2 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
 
 * WIRING
 cw_ramp RAMP VSS 20f
+cw_twin TWIN VSS 20f
 cw_out out VSS 3f
 cw_mg mg VSS 5f
 .ends ramp

@@ -23,6 +23,15 @@ kT/C, and injection mismatch. That reading found no fault in the circuits; it
 corrected one comment in the control and asked for the pedestal over the VCMH
 range, which the design notes now give.
 
+The drawn channel of revision 1 (drawn sense amplifier and sampler, model,
+flow) was then read as netlists, benches, layout scripts, configurations and
+records, and its noise bench was run once more with the noise taken at OUTP
+alone, the node that revision 1 sampled. That reading brought cases 15 to 21
+and led to revision 2 of the channel architecture (differential sampling).
+Revision 2 was read against the specification and the plan alone, by hand and
+with a small RC calculation, which brought cases 22 to 24 before any circuit
+was changed.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 30 28
@@ -179,3 +188,102 @@ range, which the design notes now give.
        VCMH 0.7 to 0.8 V.
      - ``pedestal`` and ``pedestal_crossed`` in the sampler configuration;
        ``make crossed-corners``
+   * - 15
+     - Noise row on a path that the channel does not convert. The noise
+       bench referred OUTP - OUTN to the detector, but revision 1 sampled
+       OUTP alone, which also carries the bias reference's and the
+       second-stage tail's common-mode noise: 36.8 to 58.0 nV/rtHz over the
+       corners and temperatures (56.8 at tt) against 15.2 to 21.3 between the
+       outputs and the specification's 35 nV/rtHz.
+     - blocker
+     - Revision 2 samples both outputs, so the channel converts the
+       differential noise. The noise row is measured on the difference that
+       the sampler takes, with both sides of the sampler as load.
+     - ``input_noise`` and ``input_noise_stretch``; revision 1's figures in
+       the design notes (Noise of the sampled output)
+   * - 16
+     - Sense amplifier at the top of its crossing range. The input pair's
+       cascodes have their gates on VDD, so at slow_cold the pair's
+       drain-source voltage shrinks as the crossing level rises, and the
+       resolve bench ran at 0.665 V only. Revision 2 crosses at 0.68 to
+       0.94 V.
+     - major
+     - The resolve benches drive both inputs from 3 pF hold nodes at the
+       lowest (VCMH 0.7 V less 20 mV) and highest (VCMH 0.8 V plus 140 mV)
+       crossing levels. A replica bias of the cascode gates was kept in
+       reserve in case the top level failed.
+     - ``sense_amp_resolve`` (the worse level, 50 samples at slow_cold);
+       ``systematic_offset`` in the sense amplifier configuration
+   * - 17
+     - Sampler bench with ideal coincident gate edges. Both halves of each
+       transmission gate were driven by sources with simultaneous 1 ns edges,
+       while the channel's complement comes one inverter later.
+     - minor
+     - The sampler bench drives the gates through the drivers from the
+       control's counts, with the ramp and its twin under the hold
+       capacitors and the sense amplifier on the hold nodes.
+     - ``pedestal`` and ``pedestal_crossed`` on HP - HN
+   * - 18
+     - Noise and supply benches with an ideal load. OUTP carried Cs on an
+       ideal 0.75 V source, the clamp-closed state, while at the on sample X
+       floats and OUTP sees Cs in series with Ch.
+     - minor
+     - Both benches load each output with its side of the sampler's own
+       netlist, extracted, and the noise bench reports the worse of the two
+       static phases.
+     - ``input_noise``, ``preamp_gain``, ``psrr_db``
+   * - 19
+     - Power row. The row is the current from VDD alone. The control draws
+       nothing in d_cosim, and VCMH supplies the reset charge.
+     - minor
+     - The step bench says what the row includes and prints the currents
+       drawn from VCMH and VCMI. The datasheet gives the control's power
+       from the flow and the reference currents.
+     - ``channel_power``; the datasheet's power table
+   * - 20
+     - Capacitance counted twice. Magic added 177 fF from X to IN and 55 fF
+       from H to VSS beside the MIM model.
+     - minor
+     - A lone 1 pF unit extracted 44 fF between its plates beyond the kit's
+       model (4.4%), from the generator's metal 4 over the top plate. The
+       sampler's units are drawn with the generator's narrow top contact,
+       which leaves 3.3 fF a unit (design notes, MIM plate capacitance).
+     - the lone-unit extraction recorded in the design notes
+   * - 21
+     - Ramp bench with an ideal 170 fF in place of the sense amplifier.
+     - minor
+     - The ramp bench carries both sides of the sampler, the twin and the
+       sense amplifier.
+     - ``ramp_start``
+   * - 22
+     - Hold nodes not settled at the off sample. With the on sample at 309
+       and the hold and ramp reset at 600, the ramp, HN and X settle at
+       slow_cold with VCMH at 0.8 V with time constants of 13, 58 and
+       189 ns, so 21 clocks leave 0.8 to 2.0 codes of the previous code in
+       the next sample.
+     - major
+     - On sample at 289, conversion from 323 to 578, hold and ramp reset at
+       580, clamp opening at 621: 41 clocks for the three nodes to settle.
+     - the ramp bench's error of the next held difference after a code-0
+       and a code-255 conversion against the first conversion after
+       release
+   * - 23
+     - VCMH after the on sample. With HP's hold capacitor on VCMH and HN's on
+       the floating ramp, every VCMH movement after the on sample enters
+       HP - HN at 0.95 of its size (0.77 code a mV at tt).
+     - major
+     - HP's hold capacitor sits on a twin of C_R with its own copy of the
+       reset gate, so both hold nodes float on equal capacitors after the on
+       sample and the two gates' turn-off charges cancel.
+     - ``psrr_db``; ``vcmh_ripple`` (a 10 mV, 40 kHz ripple on VCMH in a
+       channel run at tt)
+   * - 24
+     - First pair after release in the reset mode. With release into count
+       580 and the mode latched at 312, a test_mode of 01 or 10 held through
+       reset would be ignored by the first pair, and a tester taking the
+       first code would store a zero trim with the signal in it.
+     - minor
+     - The first pair after release takes test_mode at the first clock edge
+       after release, as a pair started at count 312 does.
+     - logic bench cases with 01 and 10 held through reset; the model
+       bench's trim run, whose first pair is the zero test

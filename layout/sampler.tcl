@@ -15,12 +15,22 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+proc tag {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
 # gencell puts a device's fixed bounding box, not its origin, at the box corner,
 # so the device is moved until its cell centre, which is its origin, lands on (x, y).
-proc place {generator name x y args} {
+# A flipped device is mirrored about its own vertical centre line first.
+proc place {generator name x y flip args} {
     box 0 0 0 0
     magic::gencell sky130::$generator $name {*}$args
     select cell $name
+    if {$flip} {
+        sideways
+        select cell $name
+    }
     set bounds [box values]
     set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
     set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
@@ -28,210 +38,354 @@ proc place {generator name x y args} {
     select clear
 }
 
-# CAPACITOR ARRAY
-# 5 x 5 units without the corners: Ch in the centre, the four Cs units on its
-# sides and dummies around them. A unit's origin is 0.73 um east of its capm
-# centre, and its bottom plate comes up to met4 in a strip on the east side.
-set pitch_x 27.07
-set pitch_y 24.21
-set side 22.21           ;# one 1 pF unit, mim_side(C_HOLD)
-
-set roles {
-    {void  dummy dummy dummy void}
-    {dummy dummy cs    dummy dummy}
-    {dummy cs    ch    cs    dummy}
-    {dummy dummy cs    dummy dummy}
-    {void  dummy dummy dummy void}
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-set count(cs) 0
+# via1 with met1 0.085 um around its cut on every side, which via.5a needs on two adjacent sides
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.4
+}
+
+proc via4 {x y} {
+    square m4 $x $y 1.18
+    square via4 $x $y 1.18
+}
+
+# CAPACITOR ARRAY
+# Five columns of three rows in a ring of dummies, mirrored about the centre column,
+# which the two sides do not use. Every group has its centroid on the centre unit:
+# each Cs group is a pair of opposite corners (-2, 1) and (2, -1), and each Ch group
+# has one unit in every row, at column -1 twice and at column 2 once (or mirrored),
+# so linear gradients in x and y cancel within every group.
+# Units on the left are flipped, so that on both sides the bottom plate's metal 4
+# strip faces outwards and the top plate's contact strip faces the centre.
+set pitch_x 25.5
+set pitch_y 24.5
+set ring_y 25.3          ;# core row to ring row, for two tracks in the gaps next to the ring
+set side 22.21           ;# one 1 pF unit, mim_side(C_UNIT)
+
+set roles {
+    {void  dummy dummy dummy dummy dummy void}
+    {dummy csp1  chp1  dummy chn1  csn1  dummy}
+    {dummy chn3  dummy dummy dummy chp3  dummy}
+    {dummy csn2  chp2  dummy chn2  csp2  dummy}
+    {void  dummy dummy dummy dummy dummy void}
+}
+
+proc column_x {column} {
+    global pitch_x
+    return [expr {$column * $pitch_x}]
+}
+
+proc row_y {row} {
+    global pitch_y ring_y
+    if {abs($row) == 2} {
+        return [expr {$row / 2 * ($pitch_y + $ring_y)}]
+    }
+    return [expr {$row * $pitch_y}]
+}
+
+# x of a point on the bottom plate's metal 3 strip, offset from the unit centre
+proc plate_x {column row offset} {
+    global flipped
+    if {$flipped($column,$row)} {
+        return [expr {[column_x $column] - $offset}]
+    }
+    return [expr {[column_x $column] + $offset}]
+}
+
 set count(dummy) 0
-for {set row 0} {$row < 5} {incr row} {
-    for {set column 0} {$column < 5} {incr column} {
-        set role [lindex $roles [expr {4 - $row}] $column]
+for {set row 2} {$row >= -2} {incr row -1} {
+    for {set column -3} {$column <= 3} {incr column} {
+        set role [lindex $roles [expr {2 - $row}] [expr {$column + 3}]]
         if {$role eq "void"} continue
-        set x [expr {$column * $pitch_x}]
-        set y [expr {$row * $pitch_y}]
-        if {$role eq "ch"} {
-            set name ch
-        } else {
-            set name $role[incr count($role)]
-        }
-        place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $side l $side
+        set flipped($column,$row) [expr {$column < 0}]
         if {$role eq "dummy"} {
-            rect m4 [expr {$x + 9.8}] [expr {$y - 2}] [expr {$x + 11.9}] [expr {$y + 2}]
+            set name dummy[incr count(dummy)]
+            # the two dummies beside the centre turn their bottom plates inwards for the VSS link
+            if {$row == 0 && abs($column) == 1} {
+                set flipped($column,$row) [expr {$column > 0}]
+            }
+        } else {
+            set name $role
+        }
+        set x [column_x $column]
+        set y [row_y $row]
+        # The top plate's contact is a 0.665 um metal 4 strip along one edge (ccov +3), not
+        # metal 4 over the whole plate. Magic adds metal 4 over metal 3 as wiring capacitance
+        # beside the MIM model, which already holds it: 44 fF a unit with full metal 4, 3.3 fF
+        # with the strip.
+        place sky130_fd_pr__cap_mim_m3_1 $name $x $y $flipped($column,$row) \
+            w $side l $side ccov +3
+        # The centre column gets a VSS strip on its west edge that mirrors the bottom
+        # plate's strip on its east edge, so both H trunks pass the same metal.
+        if {$column == 0} {
+            rect m4 [expr {$x - 12.015}] [expr {$y - 11.245}] [expr {$x - 11.535}] [expr {$y + 11.245}]
         }
     }
 }
 
 # DUMMY TIES
-# Dummies join on met4 across the gaps. Column gap 1|2 below Ch and row gap 0|1
-# under column 1 carry H, so unit (1,0) joins the rest through met2 instead.
-proc tie_east {column row} {
-    global pitch_x pitch_y
-    set x [expr {$column * $pitch_x}]
-    set y [expr {$row * $pitch_y}]
-    rect m4 [expr {$x + 11.8}] [expr {$y - 2}] [expr {$x + $pitch_x - 11.2}] [expr {$y + 2}]
+# The ring joins on metal 4 along its rows and columns. The ring row below the core is
+# cut where the H trunks pass.
+set west [column_x -3]
+set east [column_x 3]
+set top [row_y 2]
+set bottom [row_y -2]
+set trunk 12.75          ;# H trunks at x = -trunk (HP) and +trunk (HN)
+
+rect m4 [expr {$west - 0.5}] [expr {$top - 0.8}] [expr {$east + 0.5}] [expr {$top + 0.8}]
+rect m4 [expr {$west - 0.5}] [expr {$bottom - 0.8}] [expr {-$trunk - 0.55}] [expr {$bottom + 0.8}]
+rect m4 [expr {-$trunk + 0.65}] [expr {$bottom - 0.8}] [expr {$trunk - 0.65}] [expr {$bottom + 0.8}]
+rect m4 [expr {$trunk + 0.55}] [expr {$bottom - 0.8}] [expr {$east + 0.5}] [expr {$bottom + 0.8}]
+foreach x [list $west $east] {
+    rect m4 [expr {$x - 0.5}] [expr {$bottom - 0.8}] [expr {$x + 0.5}] [expr {$top + 0.8}]
+    for {set row -1} {$row <= 1} {incr row} {
+        set y [row_y $row]
+        rect m4 [expr {$x - 12.015}] [expr {$y - 0.3}] [expr {$x + 12.015}] [expr {$y + 0.3}]
+    }
 }
 
-proc tie_north {column row} {
-    global pitch_x pitch_y
-    set x [expr {$column * $pitch_x}]
-    set y [expr {$row * $pitch_y}]
-    rect m4 [expr {$x - 2}] [expr {$y + 10.5}] [expr {$x + 2}] [expr {$y + $pitch_y - 10.5}]
+# Centre column bars, for the VSS spine above them
+for {set row -1} {$row <= 1} {incr row} {
+    set y [row_y $row]
+    rect m4 [expr {-$trunk + 0.65}] [expr {$y - 0.8}] [expr {$trunk - 0.65}] [expr {$y + 0.8}]
 }
 
-foreach {column row} {0 1  0 3  1 4  2 4  3 3  3 1  2 0} {
-    tie_east $column $row
+# The dummies beside the centre are boxed in by the H trunks and the crossings, so they
+# join the centre unit's bottom plate on metal 2 below the trunks.
+foreach column {-1 1} {
+    set x [column_x $column]
+    rect m4 [expr {$x - 12.015}] -0.3 [expr {$x + 12.015}] 0.3
+    via2 [plate_x $column 0 11.3] 6.0
 }
-foreach {column row} {0 1  0 2  1 3  3 3  4 1  4 2  3 0} {
-    tie_north $column $row
-}
+via2 [plate_x 0 0 11.3] 6.0
+rect m2 [expr {[plate_x -1 0 11.3] - 0.2}] 5.8 [expr {[plate_x 1 0 11.3] + 0.2}] 6.2
 
 # BOTTOM PLATES
-# via2 lands on the met3 strip east of a unit's capm, which must keep via2 0.1 um away.
-proc bottom_via {column row offset} {
-    global pitch_x pitch_y
-    set x [expr {$column * $pitch_x + 11.3}]
-    set y [expr {$row * $pitch_y + $offset}]
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    return [list $x $y]
+# Metal 1 lanes run across under the plates, which shield them from the top plates,
+# and metal 2 drops from each unit's strip. P lanes leave on the west, N lanes on the east.
+set edge [expr {$east + 13.0}]
+set lane(CHP) 2.0
+set lane(CHN) -2.0
+set lane(INP) [expr {-$pitch_y + 2.0}]
+set lane(INN) [expr {-$pitch_y - 2.0}]
+
+# a unit on its lane: via2 in the strip and via1 on the lane beneath it
+proc plate_tap {column row net} {
+    global lane
+    set x [plate_x $column $row 11.3]
+    set y $lane($net)
+    via2 $x [expr {$y + 0.55}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.75}]
+    via1 $x $y
 }
 
-# Centre lines of the met4 gaps east of a column and north of a row
-proc gap_x {column} {
-    global pitch_x
-    return [expr {round(100 * ($column * $pitch_x + ($pitch_x + 0.375) / 2)) / 100.0}]
+# units off their lane: a metal 2 line down the strip, 0.6 um inside the tap column
+proc plate_line {column rows net low} {
+    global lane
+    set x [plate_x $column [lindex $rows 0] 10.7]
+    set high [row_y [lindex $rows 0]]
+    foreach row $rows {
+        via2 $x [row_y $row]
+        set high [expr {max($high, [row_y $row])}]
+    }
+    rect m2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    via1 $x $lane($net)
 }
 
-proc gap_y {row} {
-    global pitch_y
-    return [expr {($row + 0.5) * $pitch_y}]
+foreach {net from to} [list \
+    CHP [expr {-$edge}] [expr {[plate_x 2 0 11.3] + 0.2}] \
+    INP [expr {-$edge}] [expr {[plate_x 2 -1 11.3] + 0.2}] \
+    CHN [expr {[plate_x -2 0 11.3] - 0.2}] $edge \
+    INN [expr {[plate_x -2 -1 11.3] - 0.2}] $edge] {
+    rect m1 $from [expr {$lane($net) - 0.2}] $to [expr {$lane($net) + 0.2}]
 }
 
-# IN to the four Cs units, with Cs S jogging west of Ch's own via
-lassign [bottom_via 1 2 6] in_x in_y
-bottom_via 3 2 6
-lassign [bottom_via 2 3 -6] north_x north_y
-lassign [bottom_via 2 1 6] south_x south_y
-set edge [expr {4 * $pitch_x + 12.035}]
-set jog [expr {2 * $pitch_x + 3.7}]
-rect m2 [expr {$in_x - 0.3}] [expr {$in_y - 0.3}] $edge [expr {$in_y + 0.3}]
-rect m2 [expr {$north_x - 0.3}] [expr {$in_y - 0.3}] [expr {$north_x + 0.3}] [expr {$north_y + 0.3}]
-rect m2 $jog [expr {$south_y - 0.3}] [expr {$south_x + 0.3}] [expr {$south_y + 0.3}]
-rect m2 $jog [expr {$south_y - 0.3}] [expr {$jog + 0.6}] [expr {$in_y + 0.3}]
-pin IN m2 [expr {$edge - 1}] [expr {$in_y - 0.3}] $edge [expr {$in_y + 0.3}]
+plate_tap -2 0 CHN
+plate_tap 2 0 CHP
+plate_tap -2 -1 INN
+plate_tap 2 -1 INP
+# Every line runs down across both Cs lanes, so the two sides carry equal metal.
+plate_line -2 {1} INP $lane(INN)
+plate_line 2 {1} INN $lane(INN)
+plate_line -1 {1 -1} CHP $lane(INN)
+plate_line 1 {1 -1} CHN $lane(INN)
 
-# Ch and unit (1,0) to the dummies through unit (2,0)
-lassign [bottom_via 2 2 -6] ch_x ch_y
-bottom_via 2 0 -6
-lassign [bottom_via 1 0 -6] corner_x corner_y
-set return_x [gap_x 2]
-rect m2 [expr {$ch_x - 0.3}] [expr {$ch_y - 0.3}] [expr {$return_x + 0.3}] [expr {$ch_y + 0.3}]
-rect m2 [expr {$return_x - 0.3}] [expr {$corner_y - 0.3}] [expr {$return_x + 0.3}] [expr {$ch_y + 0.3}]
-rect m2 [expr {$corner_x - 0.3}] [expr {$corner_y - 0.3}] [expr {$return_x + 0.3}] [expr {$corner_y + 0.3}]
-
-# X RING
-# met5 over the four Cs top plates, centred on their capm, and a spur to the gates
-set ring 1.0
-set west [expr {$pitch_x - 0.73}]
-set east [expr {3 * $pitch_x - 0.73}]
-set south $pitch_y
-set north [expr {3 * $pitch_y}]
-rect m5 [expr {$west - $ring}] [expr {$south - $ring}] [expr {$west + $ring}] [expr {$north + $ring}]
-rect m5 [expr {$east - $ring}] [expr {$south - $ring}] [expr {$east + $ring}] [expr {$north + $ring}]
-rect m5 [expr {$west - $ring}] [expr {$south - $ring}] [expr {$east + $ring}] [expr {$south + $ring}]
-rect m5 [expr {$west - $ring}] [expr {$north - $ring}] [expr {$east + $ring}] [expr {$north + $ring}]
-set centre_x [expr {2 * $pitch_x - 0.73}]
-set centre_y [expr {2 * $pitch_y}]
-foreach x [list $west $east] {
-    rect via4 [expr {$x - 0.59}] [expr {$centre_y - 9.9}] [expr {$x + 0.59}] [expr {$centre_y + 9.9}]
+foreach {net x} [list INP [expr {-$edge}] CHP [expr {-$edge}] INN [expr {$edge - 1}] CHN [expr {$edge - 1}]] {
+    pin $net m1 $x [expr {$lane($net) - 0.2}] [expr {$x + 1}] [expr {$lane($net) + 0.2}]
 }
-foreach y [list $south $north] {
-    rect via4 [expr {$centre_x - 9.9}] [expr {$y - 0.59}] [expr {$centre_x + 9.9}] [expr {$y + 0.59}]
-}
-rect m5 [expr {$west - $ring}] -2.3 [expr {$west + $ring}] [expr {$south - $ring}]
-rect m5 11.0 -2.3 [expr {$west + $ring}] -0.3
 
-# H
-# From Ch's south-west corner down column gap 1|2, then west along row gap 0|1
-# between dummies, so it passes no IN plate and only the edge of one Cs unit.
-# The run down the gap keeps to the dummy side, away from the Cs plate.
-set down [expr {[gap_x 1] - 1.0}]
-set across [gap_y 0]
-set corner [expr {2 * $pitch_y - 10.91}]
-rect m4 [expr {$down - 0.3}] $corner [expr {2 * $pitch_x - 11.14}] [expr {$corner + 1.5}]
-rect m4 [expr {$down - 0.3}] [expr {$across - 0.3}] [expr {$down + 0.3}] [expr {$corner + 1.5}]
-rect m4 8.2 [expr {$across - 0.3}] [expr {$down + 0.3}] [expr {$across + 0.3}]
-rect m4 8.2 -3.7 8.8 [expr {$across + 0.3}]
-pin H m4 8.2 5.0 8.8 6.0
+# GATE ROWS
+# P gates west of the centre, N gates east, the N row the mirror of the P row.
+# Source and drain pads rise on metal 1 to the X, VCMH and H buses above the row,
+# with VCMH between X and H, and the gates drop to their control buses below.
+set gate_row -69.2
+set bus(X) -66.0
+set bus(VCMH) -65.0
+set bus(H) -64.0
+set bus(CLAMP) -72.0
+set bus(HOLD) -73.0
+set bus(HOLD_B) -74.0
+set bus(CLAMP_B) -75.0
+set bus(VDD) -76.0
 
-# TRANSMISSION GATES
-# In the empty corner south-west of the array. S and D pads drop on met1 to
-# met2 buses below the row, gates rise on met1 to their pins.
-set row_y 2.0
-set bus(X) -1.6
-set bus(VCMH) -2.6
-set bus(H) -3.6
-
-# via1 with met1 0.085 um around its cut on every side, which via.5a needs on two adjacent sides
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc rise {x bottom net} {
+    global bus
+    rect m1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $bus($net)
+    via1 $x $bus($net)
 }
 
 proc drop {x top net} {
     global bus
-    set y $bus($net)
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $top
-    via1 $x $y
+    rect m1 [expr {$x - 0.145}] $bus($net) [expr {$x + 0.145}] $top
+    via1 $x $bus($net)
 }
 
-# name, generator, w, l, x, pad and guard stripe offsets, pad bottom, gate pad top, nets left and right, gate
-foreach {name generator width length x pad stripe bottom gate left right control} {
-    clampp pfet_01v8_lvt 3   0.35 -6 0.32 0.89 -1.68  1.755 VCMH X    CLAMP_B
-    holdp  pfet_01v8_lvt 1.5 0.35 -2 0.32 0.89 -0.93  1.005 X    H    HOLD_B
-    holdn  nfet_01v8_lvt 0.75 0.15 2 0.22 0.79 -0.53  0.61  H    X    HOLD
-    clampn nfet_01v8_lvt 3   0.15  6 0.22 0.79 -1.655 1.735 X    VCMH CLAMP
+# name, generator, w, l, x, pad and guard stripe offsets, gate pad top, buses left and right, gate
+foreach {name generator width length x pad stripe gate left right control} {
+    clamppp pfet_01v8_lvt 3    0.35 -15 0.32 0.89 -1.525 VCMH X    CLAMP_B
+    holdpp  pfet_01v8_lvt 1.5  0.35 -11 0.32 0.89 -0.775 X    H    HOLD_B
+    holdpn  nfet_01v8_lvt 0.75 0.15  -7 0.22 0.79 -0.38  H    X    HOLD
+    clamppn nfet_01v8_lvt 3    0.15  -3 0.22 0.79 -1.505 X    VCMH CLAMP
+    clampnn nfet_01v8_lvt 3    0.15   3 0.22 0.79 -1.505 VCMH X    CLAMP
+    holdnn  nfet_01v8_lvt 0.75 0.15   7 0.22 0.79 -0.38  X    H    HOLD
+    holdnp  pfet_01v8_lvt 1.5  0.35  11 0.32 0.89 -0.775 H    X    HOLD_B
+    clampnp pfet_01v8_lvt 3    0.35  15 0.32 0.89 -1.525 X    VCMH CLAMP_B
 } {
-    place sky130_fd_pr__$generator $name $x $row_y w $width l $length guard 1 \
-        topc 1 botc 0 viagl 100 viagr 100
-    drop [expr {$x - $pad}] [expr {$row_y + $bottom + 0.1}] $left
-    drop [expr {$x + $pad}] [expr {$row_y + $bottom + 0.1}] $right
-    rect m1 [expr {$x - 0.145}] [expr {$row_y + $gate - 0.1}] [expr {$x + 0.145}] 7.5
-    pin $control m1 [expr {$x - 0.145}] 6.5 [expr {$x + 0.145}] 7.5
-    foreach side {-1 1} {
-        via1 [expr {$x + $side * $stripe}] $row_y
+    place sky130_fd_pr__$generator $name $x $gate_row 0 w $width l $length guard 1 \
+        topc 0 botc 1 viagl 100 viagr 100
+    foreach offset [list -$pad $pad] net [list $left $right] {
+        rise [expr {$x + $offset}] $gate_row $net
+    }
+    drop $x [expr {$gate_row + $gate}] $control
+    foreach offset [list -$stripe $stripe] {
+        if {[string match pfet* $generator]} {
+            rect m1 [expr {$x + $offset - 0.115}] $bus(VDD) [expr {$x + $offset + 0.115}] $gate_row
+            via1 [expr {$x + $offset}] $bus(VDD)
+        } else {
+            via1 [expr {$x + $offset}] $gate_row
+        }
     }
 }
 
-rect m2 -5.9 [expr {$bus(X) - 0.2}] 10.3 [expr {$bus(X) + 0.2}]
-rect m2 -1.9 [expr {$bus(H) - 0.2}] 8.8 [expr {$bus(H) + 0.2}]
-rect m2 -11.5 [expr {$bus(VCMH) - 0.2}] 6.45 [expr {$bus(VCMH) + 0.2}]
-pin VCMH m2 -11.5 [expr {$bus(VCMH) - 0.2}] -10.5 [expr {$bus(VCMH) + 0.2}]
+# Buses. X and H are per side, VCMH and the controls are shared.
+rect m2 -14.84 [expr {$bus(X) - 0.2}] -3.0 [expr {$bus(X) + 0.2}]
+rect m2 3.0 [expr {$bus(X) - 0.2}] 14.84 [expr {$bus(X) + 0.2}]
+rect m2 [expr {-$trunk - 0.2}] [expr {$bus(H) - 0.2}] -7.06 [expr {$bus(H) + 0.2}]
+rect m2 7.06 [expr {$bus(H) - 0.2}] [expr {$trunk + 0.2}] [expr {$bus(H) + 0.2}]
+foreach {net reach} {VCMH 15.48 CLAMP 3.16 HOLD 7.16 HOLD_B 11.16 CLAMP_B 15.16 VDD 16.05} {
+    rect m2 -$reach [expr {$bus($net) - 0.2}] $reach [expr {$bus($net) + 0.2}]
+    pin $net m2 -0.3 [expr {$bus($net) - 0.2}] 0.3 [expr {$bus($net) + 0.2}]
+}
+rect m2 -7.95 [expr {$gate_row - 0.2}] 7.95 [expr {$gate_row + 0.2}]
+pin VSS m2 -0.3 [expr {$gate_row - 0.2}] 0.3 [expr {$gate_row + 0.2}]
+pin HP m2 -10.2 [expr {$bus(H) - 0.2}] -9.6 [expr {$bus(H) + 0.2}]
+pin HN m2 9.6 [expr {$bus(H) - 0.2}] 10.2 [expr {$bus(H) + 0.2}]
+tag XP m2 -10.2 [expr {$bus(X) - 0.2}] -9.6 [expr {$bus(X) + 0.2}]
+tag XN m2 9.6 [expr {$bus(X) - 0.2}] 10.2 [expr {$bus(X) + 0.2}]
 
-# H down to its bus
-rect m3 8.2 -3.9 8.8 -2.5
-rect via3 8.3 -3.0 8.7 -2.6
-rect via2 8.3 -3.8 8.7 -3.4
+# MIRRORED ROUTES
+# Each route is drawn once west of the centre; sx = -1 mirrors it east and sy = -1 flips
+# it about the centre row.
+proc shape {layer sx sy x1 y1 x2 y2} {
+    set xa [expr {$sx * $x1}]
+    set xb [expr {$sx * $x2}]
+    set ya [expr {$sy * $y1}]
+    set yb [expr {$sy * $y2}]
+    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
 
-# X from the spur to its bus
-rect m3 9.8 -1.9 11.2 -1.3
-rect via2 9.9 -1.8 10.3 -1.4
-rect via3 10.7 -1.8 11.1 -1.4
-rect m4 10.6 -2.1 12.6 -0.5
-rect via4 11.3 -1.89 12.48 -0.71
+# metal 5 bridge over a metal 4 trunk at x, for a track through pads centred on y
+proc hop {x y} {
+    via4 [expr {$x - 1.14}] $y
+    via4 [expr {$x + 1.14}] $y
+    rect m5 [expr {$x - 1.94}] [expr {$y - 0.8}] [expr {$x + 1.94}] [expr {$y + 0.8}]
+}
 
-# SUPPLIES
-# VDD on the p guard rings, VSS on the n guard rings and over to unit (1,0)
-rect m2 -11.5 [expr {$row_y - 0.2}] -0.98 [expr {$row_y + 0.2}]
-pin VDD m2 -11.5 [expr {$row_y - 0.2}] -10.5 [expr {$row_y + 0.2}]
-rect m2 1.08 [expr {$row_y - 0.2}] 11.5 [expr {$row_y + 0.2}]
-rect m3 10.9 [expr {$row_y - 0.3}] 12.3 [expr {$row_y + 0.3}]
-rect via2 11.0 [expr {$row_y - 0.2}] 11.4 [expr {$row_y + 0.2}]
-rect via3 11.8 [expr {$row_y - 0.2}] 12.2 [expr {$row_y + 0.2}]
-rect m4 11.7 [expr {$row_y - 0.6}] [expr {$pitch_x - 11.07}] [expr {$row_y + 0.6}]
-pin VSS m2 9.5 [expr {$row_y - 0.2}] 10.5 [expr {$row_y + 0.2}]
+set strip_west [expr {[column_x -2] + 10.975}]   ;# top plate strips of the units at column -2
+set strip_east [expr {[column_x -2] + 11.64}]
+set gap_centre [expr {$pitch_y / 2.0}]
+set ring_low [expr {$pitch_y + 11.545}]          ;# the gaps next to the ring, clear of the strips
+set ring_high [expr {$pitch_y + $ring_y - 11.545}]
+set track 6.4            ;# X risers at x = -track (XP) and +track (XN), 4.8 um clear of the VSS spine
+
+# H
+# Each Ch group meets in a metal 4 trunk in the gap beside the centre column, next to
+# its own plates' strips and VSS. The unit at column 2 crosses in the row gap on its
+# side of the centre row and hops over the other side's trunk on metal 5.
+set x [expr {-$trunk}]
+foreach sx {1 -1} {
+    shape m4 $sx 1 [expr {$x - 0.25}] [expr {$bus(H) + 0.45}] [expr {$x + 0.25}] [expr {$pitch_y + 0.25}]
+    foreach sy {1 -1} {
+        shape m4 $sx $sy [expr {[column_x -1] + 10.975}] [expr {$pitch_y - 0.25}] [expr {$x + 0.25}] [expr {$pitch_y + 0.25}]
+    }
+    square via3 [expr {$sx * $x}] [expr {$bus(H) + 0.7}] 0.4
+    shape m3 $sx 1 [expr {$x - 0.3}] [expr {$bus(H) - 0.3}] [expr {$x + 0.3}] [expr {$bus(H) + 1.0}]
+    via2 [expr {$sx * $x}] $bus(H)
+
+    # HN from column -2 on the west, HP from column 2 on the east
+    set sy $sx
+    shape m4 $sx $sy $strip_west 10.8 $strip_east [expr {$gap_centre + 0.25}]
+    shape m4 $sx $sy $strip_west [expr {$gap_centre - 0.25}] [expr {$x - 0.55}] [expr {$gap_centre + 0.25}]
+    hop [expr {$sx * $x}] [expr {$sy * $gap_centre}]
+    shape m4 $sx $sy [expr {$x + 0.55}] [expr {$gap_centre - 0.25}] [expr {$trunk + 0.25}] [expr {$gap_centre + 0.25}]
+}
+
+# X
+# The Cs units in the top corners reach their risers through the gap under the top ring row.
+# Those in the bottom corners cross the centre in the gap above the bottom ring row on two
+# tracks, XN (from the west) above XP; elsewhere both keep to the track next to the ring,
+# away from the Ch plates, and hop over the trunks.
+foreach sx {1 -1} {
+    shape m4 $sx 1 $strip_west [expr {$pitch_y + 10.8}] $strip_east $ring_high
+    shape m4 $sx 1 $strip_west [expr {$ring_high - 0.5}] [expr {-$track + 0.59}] $ring_high
+    via4 [expr {-$sx * $track}] [expr {$ring_high - 0.59}]
+    shape m5 $sx 1 [expr {-$track - 0.8}] [expr {$bus(X) + 0.9}] [expr {-$track + 0.8}] [expr {$ring_high + 0.21}]
+
+    shape m4 $sx -1 $strip_west [expr {$pitch_y + 10.8}] $strip_east $ring_high
+    shape m4 $sx -1 $strip_west $ring_high [expr {-$trunk - 0.55}] [expr {$ring_high - 0.5}]
+    hop [expr {-$sx * $trunk}] [expr {-$ring_high + 0.59}]
+}
+set crossing [expr {-$ring_low - 0.12}]         ;# XN over the centre, placed so that XN and XP see equal VSS
+set jog [expr {-$track - 1.4}]
+rect m4 [expr {-$trunk + 0.55}] [expr {-$ring_high}] [expr {$jog + 0.25}] [expr {-$ring_high + 0.5}]
+rect m4 [expr {$jog - 0.25}] [expr {-$ring_high}] [expr {$jog + 0.25}] $crossing
+rect m4 [expr {$jog - 0.25}] [expr {$crossing - 0.5}] [expr {$track + 0.59}] $crossing
+via4 $track [expr {$crossing - 0.59}]
+rect m4 [expr {-$track - 0.59}] [expr {-$ring_high}] [expr {$trunk - 0.55}] [expr {-$ring_high + 0.5}]
+via4 [expr {-$track}] [expr {-$ring_high + 0.59}]
+
+# down to the X buses, via2 set inwards from the hold NMOS's riser
+foreach sx {1 -1} {
+    set x [expr {-$sx * $track}]
+    set landing [expr {-$sx * ($track - 0.6)}]
+    via4 $x [expr {$bus(X) + 1.7}]
+    rect m4 [expr {$x - 0.59}] [expr {$bus(X) + 0.45}] [expr {$x + 0.59}] [expr {$bus(X) + 1.7}]
+    square via3 $x [expr {$bus(X) + 0.7}] 0.4
+    rect m3 [expr {min($x, $landing) - 0.3}] [expr {$bus(X) - 0.3}] [expr {max($x, $landing) + 0.3}] [expr {$bus(X) + 1.0}]
+    via2 $landing $bus(X)
+}
+
+# VSS SPINE
+# Metal 5 down the centre column between the X risers, on every centre unit and the ring,
+# and down to the nfets' guard rings.
+rect m5 -0.8 [expr {$gate_row + 0.9}] 0.8 [expr {$top + 0.8}]
+for {set row -2} {$row <= 2} {incr row} {
+    via4 0 [row_y $row]
+}
+via4 0 [expr {$gate_row + 1.7}]
+rect m4 -0.59 [expr {$gate_row + 0.45}] 0.59 [expr {$gate_row + 1.7}]
+square via3 0 [expr {$gate_row + 0.7}] 0.4
+rect m3 -0.3 [expr {$gate_row - 0.3}] 0.3 [expr {$gate_row + 1.0}]
+via2 0 $gate_row
 
 select top cell
 gds write ../sampler.gds

@@ -2,11 +2,12 @@ import math
 
 import numpy as np
 
-from .channel import CLOCK_S, RESPONSIVITY, held_mv, held_step_mv, convert, step_codes
+from .channel import (CLOCK_S, DISCHARGE_CLOCKS, RESPONSIVITY, code_mv, convert, held_mv, held_step_mv, share,
+                      step_codes)
 
 BOLTZMANN = 1.380649e-23
-CDS_CLOCKS = 313        # clamp opening at 621 to hold opening at 309 of the next period
-PRE_DISCHARGE_CLOCKS = 32
+CDS_CLOCKS = 293        # clamp opening at 621 to hold opening at 289 of the next period
+SIDES = 2
 
 
 def cds_rms(frequency, density, delay_s):
@@ -35,23 +36,25 @@ def ramp_pf(figures):
 
 
 def sampled_noise_uv(figures, code):
-    """rms noise at the hold node against the ramp for a conversion ending at code, each source in uV."""
+    """rms noise of the held difference HP - HN for a conversion ending at code, each source in uV."""
     kt = BOLTZMANN * (figures.temp_c + 273.15)
     cxh = figures.cxh_pf * 1e-12
     ch = figures.ch_pf * 1e-12
     cr = ramp_pf(figures) * 1e-12
     current = figures.ramp_noise_pa * 1e-12
+    lift = float(share(figures.lift, 0.0, 0.0))
 
-    # The ramp keeps the reset gate's kT/C and integrates white current noise from the start of the
-    # pre-discharge to the decision. The sink's noise over the pre-discharge is taken equal to the
-    # source's, since .noise cannot see the sink while it switches.
-    integrating_s = (PRE_DISCHARGE_CLOCKS + code + 1) * CLOCK_S
-    ramp = math.sqrt(kt / cr + current**2 * integrating_s / 2 / cr**2)
+    # Each side's clamp and hold leave their own kT/C. The ramp and its twin keep their reset gates'
+    # kT/C, and the ramp integrates white current noise from the start of the discharge to the
+    # decision; both reach the hold nodes through Ch. The sink's noise over the discharge is taken
+    # equal to the source's, since .noise cannot see the sink while it switches.
+    integrating_s = (DISCHARGE_CLOCKS + code + 1) * CLOCK_S
+    ramp = lift * math.sqrt(SIDES * kt / cr + current**2 * integrating_s / 2 / cr**2)
 
     return {
         "preamp": figures.ratio * figures.preamp_cds_uv,
-        "clamp": 1e6 * math.sqrt(kt / cxh),
-        "hold": 1e6 * math.sqrt(kt * (cxh - ch) / (ch * cxh)),
+        "clamp": 1e6 * math.sqrt(SIDES * kt / cxh),
+        "hold": 1e6 * math.sqrt(SIDES * kt * (cxh - ch) / (ch * cxh)),
         "ramp": 1e6 * ramp,
     }
 
@@ -70,7 +73,7 @@ def noise_summary(figures, detector_mv):
         "held_uv": held_uv,
         "total_uv": total_uv,
         "input_uv": input_uv,
-        "codes_rms_estimate": total_uv / (1e3 * figures.lsb_mv),
+        "codes_rms_estimate": total_uv / (1e3 * code_mv(figures)),
         "nep_pw": figures.input_nv * 1e-9 / RESPONSIVITY * 1e12,
         "sampled_nep_nw": input_uv * 1e-6 / RESPONSIVITY * 1e9,
         "zero_code": zero,
@@ -82,7 +85,7 @@ def noise_summary(figures, detector_mv):
 def noise_record(figures, detector_mv, periods, seed):
     """Codes of periods conversions of one step with the sampled noise drawn afresh each period.
 
-    The preamplifier, switch and ramp noise move the held sample once a conversion. The sense
+    The preamplifier, switch and ramp noise move the held difference once a conversion. The sense
     amplifier's noise is drawn again at every decision.
     """
     if periods < 1:

@@ -20,11 +20,14 @@ module control (
     output logic [1:0] code_mode
 );
 
-    localparam logic [9:0] LAST_COUNT = 10'd624;
-    localparam logic [9:0] PAIR_START = 10'd312;   // mod falls, clamp closes
-    localparam logic [9:0] CODE_LOAD  = 10'd570;
-    localparam logic [1:0] MODE_ZERO  = 2'b01;
-    localparam logic [1:0] MODE_GAIN  = 2'b10;
+    localparam logic [9:0] LAST_COUNT    = 10'd624;
+    localparam logic [9:0] PAIR_START    = 10'd312;   // mod falls, clamp closes
+    localparam logic [9:0] FIRST_COUNTED = 10'd323;   // decision 0
+    localparam logic [9:0] LAST_COUNTED  = 10'd577;   // decision 254
+    localparam logic [9:0] CODE_LOAD     = 10'd579;
+    localparam logic [9:0] RELEASE_COUNT = 10'd580;   // hold closes, ramp reset
+    localparam logic [1:0] MODE_ZERO     = 2'b01;
+    localparam logic [1:0] MODE_GAIN     = 2'b10;
 
     // PERIOD COUNTER
     logic [9:0] count;
@@ -32,37 +35,41 @@ module control (
 
     assign count_next = (count == LAST_COUNT) ? 10'd0 : count + 10'd1;
 
-    // Reset parks the counter one clock before the pair start. The first edge
-    // after release then enters count 312 and latches the mode as in any period.
+    // Reset parks the counter one clock before the hold and ramp reset. Mod,
+    // clamp, hold and the ramp lines in reset are those of count 580, so none of
+    // them moves on the first edge after release.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) count <= PAIR_START - 10'd1;
+        if (!rst_n) count <= RELEASE_COUNT - 10'd1;
         else        count <= count_next;
 
     // TEST MODE PIPELINE
-    // Both samples of a pair use the mode taken at its start. The mode and the
-    // validity of a pair move along with it into the period of its conversion.
+    // Both samples of a pair use the mode taken at its start, and the mode moves
+    // along with the pair into the period of its conversion.
     // test_mode is a static tester pin and has no synchroniser. A change on the
-    // edge into count 312 can upset test_zero and test_sel for that one clock
-    // only, long before the off sample.
+    // edge into count 312 or on the first edge after release can upset test_zero
+    // for that one clock only, long before the off sample, and test_sel is low
+    // at both edges.
+    logic       running;         // first edge after release taken
+    logic       pair_start;
     logic [1:0] pair_mode;
     logic [1:0] convert_mode;
-    logic       pair_valid;      // pair started since reset
-    logic       convert_valid;
     logic [1:0] mode_next;
 
-    assign mode_next = (count_next == PAIR_START) ? test_mode : pair_mode;
+    // The pair released from reset starts on the first edge after release and
+    // takes test_mode there, while every register still resets asynchronously,
+    // so a mode held through reset reaches both samples of the first code.
+    assign pair_start = !running || count_next == PAIR_START;
+    assign mode_next  = pair_start ? test_mode : pair_mode;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            pair_mode     <= 2'b00;
-            convert_mode  <= 2'b00;
-            pair_valid    <= 1'b0;
-            convert_valid <= 1'b0;
-        end else if (count_next == PAIR_START) begin
-            pair_mode     <= test_mode;
-            convert_mode  <= pair_mode;
-            pair_valid    <= 1'b1;
-            convert_valid <= pair_valid;
+            running      <= 1'b0;
+            pair_mode    <= 2'b00;
+            convert_mode <= 2'b00;
+        end else begin
+            running   <= 1'b1;
+            pair_mode <= mode_next;
+            if (count_next == PAIR_START) convert_mode <= pair_mode;
         end
 
     // PHASES
@@ -70,9 +77,6 @@ module control (
     // analog switches.
     logic decide;   // comparator clock enable, one clock ahead of its pulse
 
-    // Reset also holds the ramp at VCMH, so the conversion after release starts
-    // from a known level and the ramp reset before the first valid code starts
-    // near the ramp's usual top.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             mod       <= 1'b0;
@@ -87,19 +91,19 @@ module control (
         end else begin
             mod       <= count_next < 10'd312;
             clamp     <= count_next >= 10'd312 && count_next <= 10'd620;
-            hold      <= count_next >= 10'd572 || count_next <= 10'd308;
-            ramp_rst  <= count_next >= 10'd4   && count_next <= 10'd99;
-            ramp_dn   <= count_next >= 10'd100 && count_next <= 10'd131;
-            ramp_run  <= count_next >= 10'd313 && count_next <= 10'd569;
-            decide    <= count_next >= 10'd313 && count_next <= 10'd568;
+            hold      <= count_next >= 10'd580 || count_next <= 10'd288;
+            ramp_rst  <= count_next >= 10'd580 || count_next <= 10'd289;
+            ramp_dn   <= count_next >= 10'd291 && count_next <= 10'd322;
+            ramp_run  <= count_next >= 10'd323 && count_next <= 10'd578;
+            decide    <= count_next >= 10'd322 && count_next <= 10'd577;
             test_zero <= mode_next == MODE_ZERO;
             test_sel  <= mode_next == MODE_GAIN && count_next < 10'd312;
         end
 
     // COMPARATOR CLOCK GATE
     // The enable is latched while clk is low, and comp_clk carries whole high
-    // phases of clk. The decisions fall in counts 314 to 569, which leaves the
-    // ramp one clock to start.
+    // phases of clk. The decisions fall in counts 323 to 578, so decision n
+    // sees the ramp n steps above its start.
     logic decide_latched;
 
     always_latch
@@ -119,23 +123,25 @@ module control (
         if (!rst_n) begin
             steps   <= 8'd0;
             crossed <= 1'b0;
-        end else if (count == 10'd313) begin
+        end else if (count == FIRST_COUNTED - 10'd1) begin
             steps   <= 8'd0;
             crossed <= 1'b0;
-        end else if (count >= 10'd314 && count <= 10'd568 && !crossed) begin
+        end else if (count >= FIRST_COUNTED && count <= LAST_COUNTED && !crossed) begin
             if (comp) crossed <= 1'b1;
             else      steps   <= steps + 8'd1;
         end
 
     // CODE REGISTER
+    // Reset releases into count 580 ahead of a whole pair, so every code after
+    // release is valid.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             code      <= 8'd0;
             code_mode <= 2'b00;
             valid     <= 1'b0;
         end else begin
-            valid <= count_next == CODE_LOAD && convert_valid;
-            if (count_next == CODE_LOAD && convert_valid) begin
+            valid <= count_next == CODE_LOAD;
+            if (count_next == CODE_LOAD) begin
                 code      <= steps;
                 code_mode <= convert_mode;
             end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ramp generator sizes: cascoded PMOS source from IBIAS, steering, reset gate, matched NMOS sink, C_R."""
+"""Ramp generator sizes: cascoded PMOS source from IBIAS, steering, reset gates, matched NMOS sink, C_R and its twin."""
 
 import math
 import sys
@@ -16,12 +16,16 @@ I_BIAS = 1e-6            # bench bias current into IBIAS
 RATIO = 0.3              # ramp current over IBIAS
 CLOCK = 40e-9            # one code
 CODES = 64               # for the 4.0 mV step at tt
-HELD_STEP = 77.45e-3     # hold-node step for 4.0 mV, step bench at tt (schematic)
-# The hold node follows the ramp through the comparator's common source, so a large sample
-# reads 3.7% more codes than its held step; step bench at tt (schematic), dark against 4.0 mV.
-HOLD_CREEP = 0.037
-LSB = HELD_STEP * (1 + HOLD_CREEP) / CODES
-C_PARASITIC = 190e-15    # sense amplifier input (150 fF) and the ramp wires
+# The held difference HP - HN for 4.0 mV: differential gain 50 and r = 0.39 a side.
+HELD_STEP = 78e-3
+# HN follows the ramp through Ch by k = Ch/(Ch + Cp_H), and HP follows HN by about 1% through the
+# sense amplifier's common source, so a code is k (1 - FOLLOW) ramp steps.
+K_HOLD = 0.95
+FOLLOW = 0.01
+LSB = HELD_STEP / CODES / (K_HOLD * (1 - FOLLOW))
+# the hold node's parasitic (sense amplifier input and hold gate, about 0.15 pF) in series with Ch,
+# and the ramp wires
+C_PARASITIC = 3e-12 * 0.15e-12 / 3.15e-12 + 40e-15
 VSD_MIRROR = 0.25        # drain-source voltage that the resistor leaves the mirror
 UNIT_CURRENT = 0.1e-6    # PMOS mirror unit
 GM_ID_MIRROR = 12
@@ -30,7 +34,7 @@ L_CASCODE = 1
 GM_ID_CASCODE = 16
 SINK_W, SINK_L = 8, 16   # 128 um2 for 1% sigma; long, as the sink's drain sits 0.2 V above the diode's
 STEER_W = 1              # lvt transmission gates; the ramp top is out of reach of a PMOS switch at slow_cold
-RESET_TAU = 150e-9       # reset gate with C_R at slow_cold, VCMH 0.8 V worst; 96 clocks leave 25 tau
+RESET_TAU = 150e-9       # reset gate with C_R at slow_cold, VCMH 0.8 V worst; 41 clocks from 580 to 621 leave 11 tau
 
 
 def width_for(table, current, gm_id, length, vds):
@@ -89,6 +93,11 @@ def sizes():
         "xrstp": mos(reset_w, 0.35),
         "xcr1": {"w": side, "l": side},
         "xcr2": {"w": side, "l": side},
+        # twin of C_R and its reset gate, reset alike and never ramped
+        "xtrstn": mos(reset_w, 0.15),
+        "xtrstp": mos(reset_w, 0.35),
+        "xct1": {"w": side, "l": side},
+        "xct2": {"w": side, "l": side},
     }
 
 

@@ -72,8 +72,8 @@ def test_mim_side_gives_the_capacitance():
 
 
 def test_sampling_ratio():
-    assert sampling_ratio(0) == pytest.approx(0.8)
-    assert sampling_ratio(1e-12) == pytest.approx(4 / 6)
+    assert sampling_ratio(0) == pytest.approx(0.4)
+    assert sampling_ratio(1e-12) == pytest.approx(2 / 6)
 
 
 def test_driver_edges_scale_with_strength():

@@ -89,7 +89,7 @@ def waves():
 
 @pytest.fixture(scope="module")
 def marks(waves):
-    """First clock edge after release (count 312) and the first rising edge of mod (count 0)."""
+    """First clock edge after release (count 580) and the first rising edge of mod (count 0)."""
     release = waves.edges("rst_n", "1")
     assert len(release) == 1
     start = next(time for time in waves.edges("clk", "1") if time > release[0])
@@ -120,10 +120,11 @@ def test_no_unknown_output_after_reset(waves):
         assert set(late) <= {"0", "1"}, name
 
 
-def test_release_enters_count_312(waves, marks):
+def test_release_enters_count_580(waves, marks):
     start, mod_rise = marks
-    assert near(mod_rise, at(start, PERIOD - 312))
-    assert near(waves.edges("clamp", "0")[0], at(start, 621 - 312))
+    assert near(mod_rise, at(start, PERIOD - 580))
+    assert near(waves.edges("clamp", "0")[0], at(start, 621 - 580))
+    assert near(waves.edges("valid", "1")[0], at(start, PERIOD + 579 - 580))
 
 
 def test_mod_period_is_625_clocks(waves, marks):
@@ -133,13 +134,13 @@ def test_mod_period_is_625_clocks(waves, marks):
 
 
 @pytest.mark.parametrize("name, rise, fall", [
-    ("ramp_rst", 4, 100),
-    ("ramp_dn", 100, 132),
+    ("ramp_rst", 580, 290),
+    ("ramp_dn", 291, 323),
     ("mod", 625, 312),
-    ("hold", 572, 309),
+    ("hold", 580, 289),
     ("clamp", 312, 621),
-    ("ramp_run", 313, 570),
-    ("valid", 570, 571),
+    ("ramp_run", 323, 579),
+    ("valid", 579, 580),
 ])
 def test_phase_edges_against_mod(waves, marks, name, rise, fall):
     _, origin = marks
@@ -155,7 +156,7 @@ def test_comp_clk_has_256_high_phases_inside_ramp_run(waves, marks):
     rises = [time for time in waves.edges("comp_clk", "1") if origin <= time < at(origin, PERIOD)]
     falls = [time for time in waves.edges("comp_clk", "0") if origin <= time < at(origin, PERIOD)]
     assert len(rises) == 256 and len(falls) == 256
-    assert near(rises[0], at(origin, 314)) and near(rises[-1], at(origin, 569))
+    assert near(rises[0], at(origin, 323)) and near(rises[-1], at(origin, 578))
     assert all(near(fall - rise, CLOCK_PS // 2) for rise, fall in zip(rises, falls))
     clock = waves.edges("clk", "1")
     assert all(any(near(rise, edge) for edge in clock) for rise in rises)

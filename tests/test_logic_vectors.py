@@ -33,22 +33,28 @@ def test_held_level_of_each_mode():
 
 def test_known_codes():
     table = expected("\n".join(vectors.lines()))
-    assert table[("00", 0.0)] == 32
-    assert table[("00", 95.0)] == 127
-    assert table[("00", 96.0)] == 128
-    assert table[("01", 1000.0)] == 32
-    assert table[("10", 0.0)] == 96
-    assert table[("10", 20.0)] == 116
+    assert table[("00", 0.0)] == 33
+    assert table[("00", 94.0)] == 127
+    assert table[("00", 95.0)] == 128
+    assert table[("01", 1000.0)] == 33
+    assert table[("10", 0.0)] == 97
+    assert table[("10", 20.0)] == 117
+    assert table[("11", 20.0)] == 53
 
 
 def test_negative_and_saturated_levels():
     table = expected("\n".join(vectors.lines()))
-    assert table[("00", -31.0)] == 1
-    assert table[("00", -32.0)] == 0
+    assert table[("00", -32.0)] == 1
+    assert table[("00", -33.0)] == 0
     assert table[("00", -1000.0)] == 0
-    assert table[("00", 222.0)] == 254
-    assert table[("00", 223.0)] == 255
+    assert table[("00", 221.0)] == 254
+    assert table[("00", 222.0)] == 255
     assert table[("00", 1000.0)] == 255
+
+
+def test_every_code_the_bench_must_cover_is_in_the_vectors():
+    codes = set(expected("\n".join(vectors.lines())).values())
+    assert {0, 1, 33, 53, 117, 127, 128, 254, 255} <= codes
 
 
 def test_unknown_mode_fails():

@@ -19,63 +19,63 @@ def figures(**changes):
     return dataclasses.replace(model.Figures.from_text((CASES / "model_figures.log").read_text()), **changes)
 
 
-def constant_follow(share):
-    return {"follow": (share,) * len(model.FOLLOW_NAMES)}
+def constant_shares(lift, follow):
+    return {"lift": (lift,) * len(model.LIFT_NAMES), "follow": (follow,) * len(model.FOLLOW_NAMES)}
 
 
 # IDEAL CONVERTER
 def test_code_known_answers():
-    assert model.code(0.0) == 32
-    assert model.code(10.4, 0.3) == 42
-    assert model.code(-0.5, 0.3) == 31
-    assert model.code(-0.5, -0.3) == 31
-    assert model.code(63.6, 0.08) == 95
+    assert model.code(0.0) == 33
+    assert model.code(10.4, 0.3) == 43
+    assert model.code(-0.5, 0.3) == 32
+    assert model.code(-0.5, -0.3) == 32
+    assert model.code(63.6, 0.08) == 96
 
 
 def test_code_saturates_and_never_wraps():
-    assert model.code(-32.0) == 0
+    assert model.code(-32.0) == 1
+    assert model.code(-33.0) == 0
     assert model.code(-40.0) == 0
-    assert model.code(222.9) == 254
-    assert model.code(223.0) == 255
+    assert model.code(221.9) == 254
+    assert model.code(222.0) == 255
     assert model.code(300.0) == 255
 
 
 def test_code_matches_the_logic_bench():
-    # expected_code of the logic bench: floor(sample + COMP_OFFSET) + 32, clamped
-    for sample in (-40.0, -32.3, -1.0, 0.0, 7.25, 64.0, 64.7, 222.7, 400.0):
-        steps = math.floor(sample + 0.3) + 32
-        assert model.code(sample, 0.3) == min(max(steps, 0), 255)
+    # expected_code of the logic bench: the first decision n with n - 32 above sample + COMP_OFFSET
+    for sample in (-40.0, -32.3, -1.0, 0.0, 7.25, 64.0, 64.7, 221.7, 400.0):
+        first = next((n for n in range(255) if n - 32 > sample + 0.3), 255)
+        assert model.code(sample, 0.3) == first
 
 
 # SIGNAL CHAIN
-def test_convert_without_follow_is_the_ideal_converter():
+def test_convert_with_whole_lift_is_the_ideal_converter():
     case = figures()
     held = np.linspace(-45.1, 330.3, 301)
     codes = model.convert(case, held)
-    expected = [model.code(level / case.lsb_mv, case.offset_mv / case.lsb_mv) for level in held]
+    expected = [model.code(level / case.lsb_mv, case.offset_low_mv / case.lsb_mv) for level in held]
     assert list(codes) == expected
 
 
 def test_step_code_known_answer():
-    assert model.held_mv(figures(), 4.0) == pytest.approx(79.5)
-    assert model.step_codes(figures(), 4.0) == (31, 95, 64)
+    assert model.held_mv(figures(), 4.0) == pytest.approx(79.7)
+    assert model.step_codes(figures(), 4.0) == (32, 96, 64)
 
 
 def test_doubled_gain_doubles_the_step_code():
     single = model.step_codes(figures(), 4.0)
-    double = model.step_codes(figures(gain_se=50.0), 4.0)
+    double = model.step_codes(figures(gain_diff=100.0), 4.0)
     assert single[2] == 64
     assert double[2] == 128
     assert double[0] == single[0]
 
 
 def test_negative_step_reads_below_zero_code():
-    zero, step, codes = model.step_codes(figures(), -1.0)
-    assert (zero, step, codes) == (31, 15, -16)
+    assert model.step_codes(figures(), -1.0) == (32, 16, -16)
 
 
 def test_saturation_at_both_ends():
-    assert model.channel_code(figures(), 12.0) == 223
+    assert model.channel_code(figures(), 12.0) == 224
     assert model.channel_code(figures(), 14.5) == 255
     assert model.channel_code(figures(), 40.0) == 255
     assert model.channel_code(figures(), -2.5) == 0
@@ -86,46 +86,80 @@ def test_compression_lowers_the_held_step():
     assert model.held_step_mv(figures(compression_pct=2.0), 4.0) == pytest.approx(78.4)
 
 
-def test_follow_stretches_the_ramp_travel():
-    # With a constant share f the ramp must travel the distance over (1 - f): 39.5 mV and 119.5 mV
-    # over 1.25 mV x 0.95 are 33.3 and 100.6 steps, against 31.6 and 95.6 without.
-    case = figures(offset_mv=0.0, **constant_follow(0.05))
-    assert model.convert(case, -0.5) == 33
-    assert model.convert(case, 79.5) == 100
-    assert model.convert(figures(offset_mv=0.0), 79.5) == 95
+def test_shares_scale_the_discharge_and_the_steps_alike():
+    # With HN taking 0.95 of the ramp and HP following 0.05 of HN, HN - HP moves 1.25 x 0.9025 mV a
+    # step in the discharge and in the conversion, so the held 79.8 mV (offset included) needs
+    # 70.7 steps beyond the 32 of the discharge instead of 63.8.
+    case = figures(**constant_shares(0.95, 0.05))
+    assert model.convert(case, 79.7) == 103
+    assert model.convert(case, -0.3) == 32
+    assert model.convert(figures(), 79.7) == 96
+    assert model.code_mv(case) == pytest.approx(1.25 * 0.9025)
 
 
-def test_follow_table_is_read_in_order():
-    # rows by level of H (0, 80, 160, 240 mV), columns by distance (150 down to 0 mV)
+def test_short_discharge_lowers_every_code():
+    assert model.convert(figures(discharge_steps=30.0), 79.7) == 94
+    assert model.convert(figures(discharge_steps=34.0), 79.7) == 98
+
+
+def test_share_table_is_read_in_order():
+    # rows by level of HP (0, 50, 100, 150 mV), columns by distance of HN below HP (150 down to 0 mV)
     rows = [[0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08],
             [0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.09],
             [0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.10],
             [0.08, 0.09, 0.10, 0.11, 0.12, 0.13, 0.14]]
-    case = figures(follow=tuple(share for row in rows for share in row))
-    assert model.follow_share(case, -150.0, 0.0) == pytest.approx(0.01)
-    assert model.follow_share(case, -200.0, -30.0) == pytest.approx(0.01)
-    assert model.follow_share(case, 0.0, 0.0) == pytest.approx(0.08)
-    assert model.follow_share(case, -12.5, 0.0) == pytest.approx(0.07)
-    assert model.follow_share(case, 30.0, 0.0) == pytest.approx(0.08)
-    assert model.follow_share(case, 0.0, 240.0) == pytest.approx(0.14)
-    assert model.follow_share(case, -150.0, 300.0) == pytest.approx(0.08)
-    assert model.follow_share(case, -100.0, 40.0) == pytest.approx(0.035)
-    assert model.follow_share(case, -100.0, 200.0) == pytest.approx(0.08)
-    shares = model.follow_share(case, np.array([-150.0, 0.0]), np.array([240.0, 80.0]))
+    table = tuple(value for row in rows for value in row)
+    assert model.share(table, 150.0, 0.0) == pytest.approx(0.01)
+    assert model.share(table, 200.0, -30.0) == pytest.approx(0.01)
+    assert model.share(table, 0.0, 0.0) == pytest.approx(0.08)
+    assert model.share(table, 12.5, 0.0) == pytest.approx(0.07)
+    assert model.share(table, -30.0, 0.0) == pytest.approx(0.08)
+    assert model.share(table, 0.0, 150.0) == pytest.approx(0.14)
+    assert model.share(table, 150.0, 300.0) == pytest.approx(0.08)
+    assert model.share(table, 100.0, 25.0) == pytest.approx(0.035)
+    assert model.share(table, 100.0, 125.0) == pytest.approx(0.08)
+    shares = model.share(table, np.array([150.0, 0.0]), np.array([150.0, 50.0]))
     assert shares == pytest.approx([0.08, 0.09])
+
+
+def test_move_lifts_hn_and_hp_follows():
+    case = figures(**constant_shares(0.9, 0.1))
+    positive, negative = model.move(case, 10.0, -20.0, 2.0)
+    assert negative == pytest.approx(-20.0 + 1.8)
+    assert positive == pytest.approx(10.0 + 0.18)
+    positive, negative = model.move(case, 10.0, -20.0, -2.0)
+    assert negative == pytest.approx(-21.8)
+    assert positive == pytest.approx(9.82)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 1.0), (1.0, 0.2)])
+def test_offset_follows_the_crossing_level(low, high):
+    case = figures(offset_low_mv=low, offset_high_mv=high)
+    assert model.offset_mv(case, -70.0) == pytest.approx(low)
+    assert model.offset_mv(case, 190.0) == pytest.approx(high)
+    assert model.offset_mv(case, 60.0) == pytest.approx((low + high) / 2)
+    assert model.offset_mv(case, -200.0) == pytest.approx(low)
+    assert model.offset_mv(case, 400.0) == pytest.approx(high)
 
 
 # FIGURES
 def test_figures_read_from_a_log():
     case = figures()
-    assert case.gain_se == 25.0
-    assert case.ratio == 0.8
+    assert case.gain_diff == 50.0
+    assert case.ratio == 0.4
     assert case.lsb_mv == 1.25
+    assert case.discharge_steps == 32.0
     assert case.temp_c == 27.0
 
 
+def test_values_printed_from_another_plot():
+    text = "gain = 1\nconst.gain_diff = 5.0e+01\nnoise2.input_nv = 1.8e+01\nac1.gain_diffs = 7\n"
+    assert model.read_values(text, ["gain_diff", "input_nv", "ratio"]) == {"gain_diff": 50.0, "input_nv": 18.0}
+    assert model.read_values("xgain_diff = 3\n", ["gain_diff"]) == {}
+
+
 def test_missing_figure_is_named():
-    with pytest.raises(model.FigureError, match="follow_h80_d75"):
+    with pytest.raises(model.FigureError, match="follow_h50_d75"):
         model.Figures.from_text((CASES / "model_figures_missing.log").read_text())
 
 
@@ -134,20 +168,26 @@ def test_garbled_figure_is_named():
         model.Figures.from_text((CASES / "model_figures_garbled.log").read_text())
 
 
-@pytest.mark.parametrize("name, value", [("ratio", 1.5), ("lsb_mv", -1.25), ("gain_se", math.nan),
-                                         ("ch_pf", 6.0), ("temp_c", "27")])
+@pytest.mark.parametrize("name, value", [("ratio", 1.5), ("lsb_mv", -1.25), ("gain_diff", math.nan),
+                                         ("ch_pf", 6.0), ("temp_c", "27"), ("discharge_steps", 70.0)])
 def test_figure_out_of_range_is_named(name, value):
     with pytest.raises(model.FigureError, match=name):
         figures(**{name: value})
 
 
-def test_follow_share_out_of_range_is_named():
+def test_share_out_of_range_is_named():
     shares = [0.05] * len(model.FOLLOW_NAMES)
-    shares[model.FOLLOW_NAMES.index("follow_h160_d25")] = 0.9
-    with pytest.raises(model.FigureError, match="follow_h160_d25"):
+    shares[model.FOLLOW_NAMES.index("follow_h100_d25")] = 0.9
+    with pytest.raises(model.FigureError, match="follow_h100_d25"):
         figures(follow=tuple(shares))
+    lifts = [0.95] * len(model.LIFT_NAMES)
+    lifts[model.LIFT_NAMES.index("lift_h0_d150")] = 0.3
+    with pytest.raises(model.FigureError, match="lift_h0_d150"):
+        figures(lift=tuple(lifts))
     with pytest.raises(model.FigureError, match="follow table"):
         figures(follow=(0.05,) * 7)
+    with pytest.raises(model.FigureError, match="lift table"):
+        figures(lift=(0.95,) * 7)
 
 
 # NOISE
@@ -177,14 +217,15 @@ def test_cds_rejects_a_bad_spectrum(frequency, density):
 def test_switch_and_ramp_noise_known_answers():
     case = figures()
     assert model.ramp_pf(case) == pytest.approx(9.6)
-    sources = model.sampled_noise_uv(case, 95)
+    sources = model.sampled_noise_uv(case, 96)
     kt = 1.380649e-23 * 300.15
-    assert sources["clamp"] == pytest.approx(1e6 * math.sqrt(kt / 5e-12))
-    assert sources["hold"] == pytest.approx(1e6 * math.sqrt(kt * 3.8e-12 / (1.2e-12 * 5e-12)))
-    assert sources["preamp"] == pytest.approx(320.0)
-    integrating = (32 + 96) * 40e-9
-    ramp = math.sqrt(kt / 9.6e-12 + (0.25e-12) ** 2 * integrating / 2 / 9.6e-12**2)
+    assert sources["clamp"] == pytest.approx(1e6 * math.sqrt(2 * kt / 5e-12))
+    assert sources["hold"] == pytest.approx(1e6 * math.sqrt(2 * kt * 1.8e-12 / (3.2e-12 * 5e-12)))
+    assert sources["preamp"] == pytest.approx(160.0)
+    integrating = (32 + 97) * 40e-9
+    ramp = math.sqrt(2 * kt / 9.6e-12 + (0.25e-12) ** 2 * integrating / 2 / 9.6e-12**2)
     assert sources["ramp"] == pytest.approx(1e6 * ramp)
+    assert model.sampled_noise_uv(figures(**constant_shares(0.5, 0.0)), 96)["ramp"] == pytest.approx(0.5e6 * ramp)
 
 
 def test_nep_is_noise_over_responsivity():
@@ -192,6 +233,7 @@ def test_nep_is_noise_over_responsivity():
     assert summary["nep_pw"] == pytest.approx(18.0)
     assert summary["input_uv"] == pytest.approx(summary["total_uv"] / 20.0)
     assert summary["sampled_nep_nw"] == pytest.approx(summary["input_uv"])
+    assert summary["codes_rms_estimate"] == pytest.approx(summary["total_uv"] / 1250.0)
 
 
 def test_noise_record_repeats_and_spreads():
@@ -199,8 +241,8 @@ def test_noise_record_repeats_and_spreads():
     first = model.noise_record(case, 4.0, 2000, 7)
     assert np.array_equal(first, model.noise_record(case, 4.0, 2000, 7))
     quiet = dataclasses.replace(case, preamp_cds_uv=1.0, sense_uv=0.0, ramp_noise_pa=0.001, cxh_pf=50.0, ch_pf=20.0)
-    assert set(model.noise_record(quiet, 4.0, 2000, 7)) == {95}
-    loud = dataclasses.replace(case, preamp_cds_uv=2500.0)
+    assert set(model.noise_record(quiet, 4.0, 2000, 7)) == {96}
+    loud = dataclasses.replace(case, preamp_cds_uv=5000.0)
     assert model.noise_record(loud, 4.0, 2000, 7).std() > 1.0
 
 
@@ -218,7 +260,7 @@ def test_histogram_fails_on_missing_figures(tmp_path):
     command = [sys.executable, str(ROOT / "benches/model/histogram.py"), str(CASES / "model_figures_missing.log")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "follow_h80_d75" in result.stderr
+    assert "follow_h50_d75" in result.stderr
     result = subprocess.run(command[:2] + [str(tmp_path / "none.log")], capture_output=True, text=True)
     assert result.returncode != 0
 

@@ -94,14 +94,17 @@ module tb_control;
     // ANALOG MODEL
     // The front end gives its offset plus the detector level in the on half
     // and the divider step while test_sel is closed, all in ramp steps at the
-    // hold node. The sampler keeps on minus off, and the ramp starts 32 steps
-    // below the zero level and rises one step a clock. The decision after the
-    // first high one is forced low, as noise at the crossing can make it, to
-    // check that only the first high decision ends the count.
+    // hold node. The sampler keeps on minus off. The ramp, taken against its
+    // twin, sits at zero while ramp_rst is high and falls or rises one step in
+    // each clock of ramp_dn or ramp_run, and the negative hold node follows it
+    // from where it was when hold opened. The decision after the first high one
+    // is forced low, as noise at the crossing can make it, to check that only
+    // the first high decision ends the count.
     real detector = 0.0;
     real off_level = 0.0;
     real held = 0.0;
-    real ramp_start = 0.0;
+    real ramp = 0.0;              // at the start of this clock
+    real ramp_at_hold = 0.0;
     int  highs = 0;               // high decisions in this conversion
 
     function automatic real front_end_level();
@@ -109,24 +112,25 @@ module tb_control;
         return front_end + (mod ? detector : 0.0) + (test_sel ? gain_step : 0.0);
     endfunction
 
-    always @(posedge ramp_run) begin
-        ramp_start = $realtime;
-        highs = 0;
-    end
+    // The ramp moves in the middle of a clock, away from every edge that reads it.
+    always @(negedge clk)
+        if (ramp_rst) ramp = 0.0;
+        else if (ramp_dn) ramp -= 1.0;
+        else if (ramp_run) ramp += 1.0;
+
+    always @(posedge ramp_dn) highs = 0;
 
     always @(posedge comp_clk) begin : decision
-        real ramp;
-        bit  above;
-        ramp = -32.0 + ($realtime - ramp_start) / CLOCK_NS;
-        above = ramp > held + comp_offset;
+        bit above;
+        above = ramp - ramp_at_hold > held + comp_offset;
         if (above) highs++;
         comp <= #3 above && highs != 2;
     end
 
     // REFERENCE COUNT AND PAIRS
     // index is the count the DUT must be in, -1 in reset. A pair starts at
-    // count 312 with the mode on test_mode at that edge, and is converted in
-    // the following period.
+    // count 312, or on the first edge after release, with the mode on
+    // test_mode at that edge, and is converted in the following period.
     int  index = -1;
     int  period = 0;
     int  edges = 0;               // clock edges since release
@@ -148,13 +152,15 @@ module tb_control;
             convert_started = 1'b0;
         end else begin
             edges++;
-            index = (index < 0) ? 312 : (index + 1) % PERIOD;
+            index = (index < 0) ? 580 : (index + 1) % PERIOD;
             if (index == 0) period++;
             if (index == 312) begin
                 convert_started  = pair_started;
                 convert_mode     = pair_mode;
                 convert_complete = pair_off_taken && pair_on_taken;
                 convert_detector = pair_detector;
+            end
+            if (index == 312 || edges == 1) begin
                 pair_started     = 1'b1;
                 pair_mode        = test_mode;
                 pair_off_taken   = 1'b0;
@@ -162,29 +168,48 @@ module tb_control;
             end
         end
 
-
     // SAMPLES
-    // Both samples of a pair must see the switches of the pair's own mode.
+    // Both samples of a pair must see the switches of the pair's own mode. The
+    // switches at the first two samples after release are kept for the reset
+    // cases.
+    int       off_samples = 0;    // since release
+    int       on_samples = 0;
+    bit [2:0] first_off_switches; // mod test_zero test_sel
+    bit [2:0] first_on_switches;
+    real      first_on_detector;
+
+    always @(negedge rst_n) begin
+        off_samples = 0;
+        on_samples = 0;
+    end
+
     always @(negedge clamp) begin
         #1;
         if (rst_n && pair_started) begin
             if (test_zero !== (pair_mode == 2'b01) || test_sel !== 1'b0 || mod !== 1'b0)
                 fail($sformatf("off sample in mode %b with mod %b test_zero %b test_sel %b",
                                pair_mode, mod, test_zero, test_sel));
+            if (off_samples == 0) first_off_switches = {mod, test_zero, test_sel};
+            off_samples++;
             off_level = front_end_level();
             pair_off_taken = 1'b1;
         end
     end
 
-    // Hold also opens on the first edge after release, which is no sample.
     always @(negedge hold) begin
         #1;
-        if (rst_n && edges > 1) begin
+        if (rst_n) begin
             if (!pair_off_taken) fail("on sample without an off sample");
             if (test_zero !== (pair_mode == 2'b01) || test_sel !== (pair_mode == 2'b10) || mod !== 1'b1)
                 fail($sformatf("on sample in mode %b with mod %b test_zero %b test_sel %b",
                                pair_mode, mod, test_zero, test_sel));
+            if (on_samples == 0) begin
+                first_on_switches = {mod, test_zero, test_sel};
+                first_on_detector = detector;
+            end
+            on_samples++;
             held = front_end_level() - off_level;
+            ramp_at_hold = ramp;
             pair_detector = detector;
             pair_on_taken = 1'b1;
         end
@@ -204,11 +229,11 @@ module tb_control;
         if (count < 0) return 7'b0111000;
         return {count <= 311,
                 count >= 312 && count <= 620,
-                count >= 572 || count <= 308,
-                count >= 4 && count <= 99,
-                count >= 100 && count <= 131,
-                count >= 313 && count <= 569,
-                count >= 314 && count <= 569};
+                count >= 580 || count <= 288,
+                count >= 580 || count <= 289,
+                count >= 291 && count <= 322,
+                count >= 323 && count <= 578,
+                count >= 323 && count <= 578};
     endfunction
 
     always @(posedge clk) begin
@@ -223,7 +248,7 @@ module tb_control;
                 fail($sformatf("count %0d pair mode %b, test_zero %b test_sel %b",
                                index, pair_mode, test_zero, test_sel));
 
-            if (valid !== (index == 570 && convert_started))
+            if (valid !== (index == 579 && convert_started))
                 fail($sformatf("count %0d valid %b", index, valid));
 
             if (!rst_n && (code !== 8'd0 || code_mode !== 2'b00))
@@ -254,7 +279,8 @@ module tb_control;
 
     // PERIOD MEASUREMENT
     // High clocks of each phase are counted between rising edges of mod,
-    // together with the first and last count of each phase.
+    // together with the first and last count of each phase. Hold and ramp_rst
+    // are high across the rising edge of mod, so their low clocks are counted.
     int  relative = 0;
     bit  measuring = 1'b0;
     int  periods_measured = 0;
@@ -264,6 +290,7 @@ module tb_control;
     int  pulses = 0;                 // comp_clk rising edges
     int  pulses_outside = 0;         // comp_clk high while ramp_run is low
     int  valid_at = -1;
+    int  valids = 0;                 // valid high clocks
     bit  mod_before = 1'b0;
 
     // high clocks, first and last count of each measured line
@@ -271,11 +298,11 @@ module tb_control;
         case (line)
             0: begin clocks = 312; from = 0;   to = 311; end
             1: begin clocks = 309; from = 312; to = 620; end
-            2: begin clocks = 263; from = 309; to = 571; end
-            3: begin clocks = 96;  from = 4;   to = 99;  end
-            4: begin clocks = 32;  from = 100; to = 131; end
-            5: begin clocks = 257; from = 313; to = 569; end
-            default: begin clocks = 256; from = 314; to = 569; end
+            2: begin clocks = 291; from = 289; to = 579; end
+            3: begin clocks = 290; from = 290; to = 579; end
+            4: begin clocks = 32;  from = 291; to = 322; end
+            5: begin clocks = 256; from = 323; to = 578; end
+            default: begin clocks = 256; from = 323; to = 578; end
         endcase
     endtask
 
@@ -284,7 +311,7 @@ module tb_control;
             0: return "mod";
             1: return "clamp";
             2: return "hold open";
-            3: return "ramp_rst";
+            3: return "ramp_rst low";
             4: return "ramp_dn";
             5: return "ramp_run";
             default: return "comp_clk";
@@ -316,8 +343,8 @@ module tb_control;
         if (pulses != 256 || last[6] - first[6] + 1 != 256 || pulses_outside != 0)
             fail($sformatf("%0d comp_clk pulses over %0d clocks, %0d outside ramp_run",
                            pulses, last[6] - first[6] + 1, pulses_outside));
-        if (valid_at != -1 && valid_at != 570)
-            fail($sformatf("valid at %0d after the mod rising edge", valid_at));
+        if (valids != 1 || valid_at != 579)
+            fail($sformatf("valid high for %0d clocks, last at %0d after the mod rising edge", valids, valid_at));
         periods_measured++;
     endtask
 
@@ -326,7 +353,7 @@ module tb_control;
         #10;
         if (!rst_n) measuring = 1'b0;
         else begin
-            lines = {mod, clamp, !hold, ramp_rst, ramp_dn, ramp_run, comp_clk};
+            lines = {mod, clamp, !hold, !ramp_rst, ramp_dn, ramp_run, comp_clk};
             if (mod && !mod_before) begin
                 if (measuring) finish_period();
                 measuring = 1'b1;
@@ -334,6 +361,7 @@ module tb_control;
                 pulses = 0;
                 pulses_outside = 0;
                 valid_at = -1;
+                valids = 0;
                 for (int line = 0; line < 7; line++) begin
                     high[line] = 0;
                     first[line] = -1;
@@ -349,19 +377,25 @@ module tb_control;
                         last[line] = relative;
                     end
                 if (comp_clk && !ramp_run) pulses_outside++;
-                if (valid) valid_at = relative;
+                if (valid) begin
+                    valid_at = relative;
+                    valids++;
+                end
             end
         end
         mod_before = mod;
     end
 
     // RESET RELEASE
-    // After release the counter enters count 312, so the clamp opens on edge
-    // 310, mod rises on edge 314 and the first valid code comes on edge 884.
-    int first_clamp_open = 0;
-    int first_mod_rise = 0;
-    int first_valid = 0;
-    bit clamp_before = 1'b1;
+    // After release the counter enters count 580, so the clamp opens on edge
+    // 42, mod rises on edge 46 and the first valid code comes on edge 625.
+    int         first_clamp_open = 0;
+    int         first_mod_rise = 0;
+    int         first_valid = 0;
+    logic       first_test_zero;
+    logic [7:0] first_code;
+    logic [1:0] first_code_mode;
+    bit         clamp_before = 1'b1;
 
     always @(posedge clk) begin
         #10;
@@ -370,17 +404,43 @@ module tb_control;
             first_mod_rise = 0;
             first_valid = 0;
         end else begin
+            if (edges == 1) first_test_zero = test_zero;
             if (!clamp && clamp_before && first_clamp_open == 0) first_clamp_open = edges;
             if (mod && first_mod_rise == 0) first_mod_rise = edges;
-            if (valid && first_valid == 0) first_valid = edges;
+            if (valid && first_valid == 0) begin
+                first_valid = edges;
+                first_code = code;
+                first_code_mode = code_mode;
+            end
         end
         clamp_before = clamp;
     end
 
     task automatic check_release();
-        if (first_clamp_open != 310 || first_mod_rise != 314 || first_valid != 884)
+        if (first_clamp_open != 42 || first_mod_rise != 46 || first_valid != 625)
             fail($sformatf("after release the clamp opened on edge %0d, mod rose on %0d, first valid on %0d",
                            first_clamp_open, first_mod_rise, first_valid));
+    endtask
+
+    // The first pair after release runs in the mode held through reset, with
+    // test_zero closed from the first edge, and its code is the vectors' code.
+    task automatic check_first_pair(input logic [1:0] mode);
+        bit zero, gain;
+        int due;
+        zero = mode == 2'b01;
+        gain = mode == 2'b10;
+        due = expected_code(mode, first_on_detector);
+        if (first_test_zero !== zero)
+            fail($sformatf("mode %b held through reset, test_zero %b after the first edge", mode, first_test_zero));
+        if (off_samples == 0 || first_off_switches !== {1'b0, zero, 1'b0})
+            fail($sformatf("mode %b held through reset, %0d off samples, first with mod test_zero test_sel %b",
+                           mode, off_samples, first_off_switches));
+        if (on_samples == 0 || first_on_switches !== {1'b1, zero, gain})
+            fail($sformatf("mode %b held through reset, %0d on samples, first with mod test_zero test_sel %b",
+                           mode, on_samples, first_on_switches));
+        if (first_valid == 0 || first_code_mode !== mode || due < 0 || first_code !== due)
+            fail($sformatf("mode %b held through reset, first code %0d in mode %b, expected %0d",
+                           mode, first_code, first_code_mode, due));
     endtask
 
     task automatic check_reset_values();
@@ -399,21 +459,46 @@ module tb_control;
     task automatic release_reset();
         @(negedge clk);
         #5 rst_n = 1'b1;
-        repeat (900) @(posedge clk);
+        repeat (PERIOD + 5) @(posedge clk);
         #15 check_release();
     endtask
 
+    // Reset comes in the given count with test_mode already at mode, and
+    // mode stays on the pin through reset and release.
+    task automatic reset_in_mode(input logic [1:0] mode, input int count);
+        test_mode = mode;
+        wait_count(count);
+        @(posedge clk);
+        #5 rst_n = 1'b0;
+        #1 check_reset_values();
+        repeat (7) @(negedge clk);
+        check_reset_values();
+        release_reset();
+        check_first_pair(mode);
+        repeat (PERIOD) @(posedge clk);
+    endtask
+
+    // The change is made in the middle of the given count, or with at_edge on
+    // the edge that ends it, by a nonblocking assignment as a register of the
+    // array on clk makes it, so that every register sees the old mode there.
+    // The count must be below 624.
     // The first valid code in the new mode must come exactly one period after
-    // the change when it lands before count 312, and two periods after otherwise.
-    task automatic change_mode(input logic [1:0] mode, input int count);
+    // the change when the register at count 312 sees it, and two periods after
+    // otherwise.
+    task automatic change_mode(input logic [1:0] mode, input int count, input bit at_edge = 1'b0);
         int changed_in;
+        int taken_in;             // first count whose registers see the new mode
         int due;
         logic [1:0] old_mode;
         wait_count(count);
         old_mode = test_mode;
         changed_in = period;
-        test_mode = mode;
-        due = changed_in + ((count <= 311) ? 1 : 2);
+        taken_in = at_edge ? count + 1 : count;
+        if (at_edge) begin
+            @(posedge clk);
+            test_mode <= mode;
+        end else test_mode = mode;
+        due = changed_in + ((taken_in <= 311) ? 1 : 2);
         do begin
             @(posedge valid);
             #1;
@@ -427,7 +512,7 @@ module tb_control;
     endtask
 
     // Each level is converted once, in the period after it is set.
-    int  wanted [9] = '{0, 1, 32, 52, 116, 127, 128, 254, 255};
+    int  wanted [9] = '{0, 1, 33, 53, 117, 127, 128, 254, 255};
 
     task automatic convert_levels();
         for (int step = 0; step < level_count; step++) begin
@@ -455,6 +540,7 @@ module tb_control;
 
         // release, zero code first
         release_reset();
+        check_first_pair(2'b00);
 
         // mid scale and both ends
         convert_levels();
@@ -463,21 +549,16 @@ module tb_control;
         detector = 20.0;
         change_mode(2'b01, 400);
         change_mode(2'b10, 100);
-        change_mode(2'b11, 571);
+        change_mode(2'b11, 580);
         change_mode(2'b01, 311);
         change_mode(2'b10, 312);
-        change_mode(2'b00, 300);
+        change_mode(2'b00, 311, 1'b1);
+        change_mode(2'b01, 300);
 
-        // reset during a conversion
-        wait_count(450);
-        @(posedge clk);
-        #5 rst_n = 1'b0;
-        #1 check_reset_values();
-        test_mode = 2'b10;
-        repeat (7) @(negedge clk);
-        check_reset_values();
-        release_reset();
-        repeat (2 * PERIOD) @(posedge clk);
+        // reset during a conversion, and during acquisition, each with a test mode held through it
+        reset_in_mode(2'b01, 450);
+        reset_in_mode(2'b10, 100);
+        change_mode(2'b00, 200);
 
         // coverage
         foreach (wanted[item])

@@ -14,9 +14,9 @@ FRONT_END = 7.25
 COMPARATOR_OFFSET = 0.3
 
 # DETECTOR LEVELS
-# mid scale, the 32-code start, negative inputs down to saturation at 0, the top codes and saturation
+# mid scale, the lowest codes, negative inputs down to saturation at 0, the top codes and saturation
 # at 255, then the dark level; 20 is the level of the mode-change and reset tests
-LEVELS = [95.0, 96.0, -31.0, -32.0, -40.0, -1000.0, 222.0, 223.0, 224.0, 300.0, 1000.0, 0.0]
+LEVELS = [94.0, 95.0, -32.0, -33.0, -40.0, -1000.0, 221.0, 222.0, 223.0, 300.0, 1000.0, 0.0]
 MODE_TEST_LEVEL = 20.0
 
 MODES = {"00": "normal", "01": "zero", "10": "gain", "11": "normal"}

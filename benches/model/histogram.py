@@ -11,10 +11,10 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 
 ESTIMATE = ("The sampled noise is an estimate from .noise. ngspice has no periodic noise analysis, so the "
-            "model combines the preamplifier's output spectrum (weighted for the two samples 313 clocks "
-            "apart), the kT/C of the clamp and hold switches, the ramp's reset kT/C and source current "
-            "noise, and the sense amplifier's input stage noise. The StrongARM's own noise at the "
-            "decision is not included.")
+            "model combines the preamplifier's differential output spectrum (weighted for the two samples "
+            "293 clocks apart), the kT/C of both sides' clamp and hold switches, the reset kT/C of the ramp "
+            "and its twin, the ramp's source current noise, and the sense amplifier's input stage noise. "
+            "The StrongARM's own noise at the decision is not included.")
 
 
 def read_run(path):
@@ -50,7 +50,7 @@ def record(figures, detector_mv, periods, seed, source):
         f"mean code: dark {dark.mean():.3f}, step {step.mean():.3f} (noiseless model {summary['zero_code']} and "
         f"{summary['step_code']})",
         f"rms: dark {dark.std():.3f} codes, step {step.std():.3f} codes",
-        f"noise at the hold node, uV rms: preamplifier {sources['preamp']:.1f}, clamp kT/C {sources['clamp']:.1f}, "
+        f"noise of the held difference, uV rms: preamplifier {sources['preamp']:.1f}, clamp kT/C {sources['clamp']:.1f}, "
         f"hold kT/C {sources['hold']:.1f}, ramp {sources['ramp']:.1f}, sense amplifier {summary['sense_uv']:.1f}, "
         f"total {summary['total_uv']:.1f}",
         f"input-referred: {summary['input_uv']:.1f} uV rms at the detector for the code of one period "

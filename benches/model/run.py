@@ -17,10 +17,10 @@ BENCHES = ROOT / "benches"
 HERE = BENCHES / "model"
 CONTROL = ROOT / "build" / "control_cosim"
 
-# The preamplifier bench's circuit with a sweep of the single-ended output noise, which the sampler takes.
+# The preamplifier bench's circuit, X floating, with a sweep of the output noise that the sampler takes.
 SPECTRUM_CONTROL = """.control
 set num_threads=1
-noise v(OUTP) vdet dec 50 10 100meg
+noise v(OUTP, OUTN) vdet dec 50 10 100meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -120,7 +120,7 @@ def block_figures(folder, header, netlist, temperature):
 
     # PREAMPLIFIER
     output = simulate("preamp", compose(BENCHES / "noise.sp", header, netlist), folder)
-    values.update(pick(output, ["gain_se", "compression_pct", "input_nv"], "noise bench"))
+    values.update(pick(output, ["gain_diff", "compression_pct", "input_nv"], "noise bench"))
     simulate("spectrum", compose(BENCHES / "noise.sp", header, netlist, SPECTRUM_CONTROL), folder)
     spectrum = measure.read_table(folder / "preamp_spectrum.txt", ["frequency", "onoise_spectrum"])
     delay = model.noise.CDS_CLOCKS * model.CLOCK_S
@@ -129,18 +129,16 @@ def block_figures(folder, header, netlist, temperature):
 
     # SAMPLER, RAMP AND SENSE AMPLIFIER
     for deck, names in (("sampler.sp", ["ratio", "pedestal_mv"]),
-                        ("ramp.sp", ["lsb_mv", "start_codes"]),
-                        ("resolve_block.sp", ["offset_mv"])):
+                        ("ramp.sp", ["lsb_mv", "discharge_steps"]),
+                        ("resolve.sp", ["offset_low_mv", "offset_high_mv"])):
         output = simulate(deck[:-3], compose(BENCHES / deck, header, netlist), folder)
         found = pick(output, names, deck[:-3] + " bench")
         show(found)
         values.update(found)
 
-    # COUPLING ONTO THE HOLD NODE
-    output = simulate("coupling", compose(HERE / "coupling.sp", header, netlist), folder)
-    found = pick(output, ["reset_mv"], "coupling deck")
+    # SHARES OF THE RAMP ON THE HOLD NODES
     output = simulate("follow", compose(HERE / "follow.sp", header, netlist), folder)
-    found.update(pick(output, ["bias_vbn"] + list(model.FOLLOW_NAMES), "follow deck"))
+    found = pick(output, ["bias_vbn"] + list(model.LIFT_NAMES) + list(model.FOLLOW_NAMES), "follow deck")
     if not 0.4 < found["bias_vbn"] < 1.2:
         raise model.FigureError(f"bias_vbn = {found['bias_vbn']:g} V: the channel's reference did not start")
     show(found)

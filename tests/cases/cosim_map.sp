@@ -3,11 +3,11 @@ control_cosim bit mapping through d_cosim
 * STIMULUS
 vclk clk_a 0 pulse(0 1.8 20n 1n 1n 19n 40n)
 vrst rst_a 0 pwl(0 0 1u 0 1.001u 1.8)
-* test_mode 01 for the first pair, 10 from 10 us
+* test_mode 01 through reset and release, 10 from 10 us
 vmode1 mode1_a 0 pwl(0 0 10u 0 10.001u 1.8)
 vmode0 mode0_a 0 pwl(0 1.8 10u 1.8 10.001u 0)
 * comp rises after decision 177 of the first valid conversion is made
-vcomp comp_a 0 pwl(0 0 33.19u 0 33.191u 1.8)
+vcomp comp_a 0 pwl(0 0 22.83u 0 22.831u 1.8)
 
 * CONTROL
 * Both bridge thresholds sit at half supply, because an input between
