@@ -71,7 +71,7 @@ zero-mismatch: rtl layout
 # three locked ones do not cross (signoff/crossed/channel.toml), without mismatch
 CROSSED = signoff/crossed/channel.toml
 CROSSED_CORNERS = slow_hot,slow_cold_high,fast_hot_low,fast_cold,slow_cold_low_rc,fast_hot_high_rc,sf_cold,fs_cold
-CROSSED_BENCHES = startup noise ramp sense_amp sampler step gain
+CROSSED_BENCHES = startup noise psrr ramp sense_amp sampler step gain
 
 crossed-corners: rtl layout
 	mkdir -p runs
