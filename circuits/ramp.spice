@@ -43,17 +43,23 @@ xdumpp dump RUN out VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 
 * MATCHED SINK
 * the dumped source current sets the sink, so 32 clocks of RAMP_DN remove 32 codes
-* 128 um2 each for 1% sigma, long because the sink's drain sits 0.2 V above the diode's
-xdiode dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink sink dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Two 8/16 units in series a side, 256 um2 for 0.7% sigma. The sink's drain sits at the ramp while the
+* diode's sits at its own gate voltage, up to 0.2 V apart over the corners, and the doubled length
+* halves what that moves the current: the discharge stays within 31.8 to 32.0 steps.
+xdiode dump dump dlow VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode2 dlow dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink sink dump slow VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink2 slow dump VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the sink runs on into VCMH between discharges, so its drain never jumps when RAMP_DN starts
 xdn RAMP DN sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark VCMH DN_B sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET TO VCMH
-* lvt gate for 150 ns with C_R at slow_cold passing 0.8 V, 11 time constants from 580 to 621; small for little injection
-xrstn RAMP RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrstp RAMP RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* lvt gate for 75 ns with C_R at slow_cold passing 0.8 V. From 580 the ramp drags HN through Ch while
+* HN returns through the hold and clamp gates, and both must settle before the clamp opens at 621:
+* 1.5 um left 0.09 code of the previous conversion in the next sample at slow_cold with VCMH at 0.8 V.
+xrstn RAMP RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrstp RAMP RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RAMP CAPACITOR
 * two halves of 4.54 pF for 1.30 mV a clock with 0.3 uA, so a 4.0 mV step reads 64 codes at tt
@@ -63,8 +69,8 @@ xcr2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
 * TWIN
 * C_T equals C_R and has its own copy of the reset gate. The positive hold capacitor sits on it, so
 * both hold nodes float on equal capacitors once RST falls and the two gates' turn-off charges cancel.
-xtrstn TWIN RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xtrstp TWIN RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrstn TWIN RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtrstp TWIN RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xct1 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
 xct2 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
 

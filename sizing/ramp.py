@@ -32,9 +32,9 @@ GM_ID_MIRROR = 12
 L_MIRROR = 8
 L_CASCODE = 1
 GM_ID_CASCODE = 16
-SINK_W, SINK_L = 8, 16   # 128 um2 for 1% sigma; long, as the sink's drain sits 0.2 V above the diode's
+SINK_W, SINK_L = 8, 16   # two in series a side, 256 um2; long, as the sink's drain sits up to 0.2 V off the diode's
 STEER_W = 1              # lvt transmission gates; the ramp top is out of reach of a PMOS switch at slow_cold
-RESET_TAU = 150e-9       # reset gate with C_R at slow_cold, VCMH 0.8 V worst; 41 clocks from 580 to 621 leave 11 tau
+RESET_TAU = 75e-9        # reset gate with C_R at slow_cold, VCMH 0.8 V worst, so the ramp and HN settle from 580 to 621
 
 
 def width_for(table, current, gm_id, length, vds):
@@ -86,7 +86,9 @@ def sizes():
         "xdumpn": mos(STEER_W, 0.15),
         "xdumpp": mos(STEER_W, 0.35),
         "xdiode": mos(SINK_W, SINK_L),
+        "xdiode2": mos(SINK_W, SINK_L),
         "xsink": mos(SINK_W, SINK_L),
+        "xsink2": mos(SINK_W, SINK_L),
         "xdn": mos(0.42, 0.15),
         "xpark": mos(0.42, 0.15),
         "xrstn": mos(reset_w, 0.15),
