@@ -3,7 +3,7 @@ ripple: code shift of a dark pair from a 40 kHz ripple on VCMH
 * The first pair is dark and quiet (code at 35.0 us). From 35.84 us, after its conversion, VCMH
 * carries a 10 mV, 40 kHz sine locked to the chop, through the second pair's off sample (36.68 us),
 * on sample (48.40 us) and conversion (code at 60.0 us).
-.param vcmi_level=0.9 step_on=100u step_off=101u mode_at=100u mode1=0 mode0=0
+.param vcmi_level=0.9 step_on=100u step_off=102u mode_at=100u mode1=0 mode0=0
 .include channel_bench.inc
 * after the harness's quiet default, since the last .param wins
 .param ripple_mv=10 ripple_at=35.84u

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
+import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -23,17 +23,22 @@ def whole_number(log, name, text):
     return int(round(value))
 
 
-def read_measures(log):
-    """The bench's codes and modes from one run.log; a missing, repeated or unreadable value raises."""
-    text = Path(log).read_text()
+def read_measures(*logs):
+    """The codes and modes from the run.logs of one part; a value missing from all of them, printed
+    more than once over them, or unreadable raises."""
+    found = {name: [] for name in MEASURES}
+    for log in logs:
+        text = Path(log).read_text()
+        for name in MEASURES:
+            found[name] += [(log, value) for value in re.findall(VALUE_LINE.format(name=name), text, re.MULTILINE)]
     values = {}
-    for name in MEASURES:
-        found = re.findall(VALUE_LINE.format(name=name), text, re.MULTILINE)
-        if not found:
-            raise ValueError(f"{log}: no value of {name}")
-        if len(found) > 1:
-            raise ValueError(f"{log}: {name} is printed {len(found)} times")
-        values[name] = whole_number(log, name, found[0].strip())
+    for name, printed in found.items():
+        if not printed:
+            raise ValueError(f"{', '.join(map(str, logs))}: no value of {name}")
+        if len(printed) > 1:
+            raise ValueError(f"{name} is printed {len(printed)} times")
+        log, text = printed[0]
+        values[name] = whole_number(log, name, text.strip())
     return values
 
 
@@ -43,14 +48,16 @@ def figures(values):
     return {"offset_word": words.offset, "gain_word": words.gain, "reading": procedure.apply(step, words)}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("trim_post: SIGNOFF_DIR is not set")
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="trim words and trimmed reading from the zero-test, gain-test and "
+                                                 "detector-step codes of one part")
+    parser.add_argument("logs", nargs="+", type=Path, help="run.logs that print the codes and their modes")
+    args = parser.parse_args(arguments)
     try:
-        found = figures(read_measures(Path(folder) / "run.log"))
+        found = figures(read_measures(*args.logs))
     except (OSError, ValueError) as error:
-        sys.exit(f"trim_post: {error}")
+        print(f"trim_post: {error}", file=sys.stderr)
+        return 1
     print(f"offset_word = {found['offset_word']}")
     print(f"gain_word = {found['gain_word']}")
     print(f"reading = {found['reading']:.4f}")

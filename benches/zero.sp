@@ -1,6 +1,6 @@
 zero: the first dark code after reset
 
-.param vcmi_level=0.9 step_on=100u step_off=101u mode_at=100u mode1=0 mode0=0
+.param vcmi_level=0.9 step_on=100u step_off=102u mode_at=100u mode1=0 mode0=0
 .include channel_bench.inc
 
 .save v(code) v(valid) v(xchannel.hp) v(xchannel.hn) v(xchannel.ramp)

@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -132,11 +131,11 @@ def test_words_must_be_integers():
 
 
 # BENCH POST SCRIPT
-def run_post(folder, log=None):
+def run_post(folder, log=None, *more):
     if log is not None:
         shutil.copy(CASES / log, folder / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
+    logs = [str(folder / "run.log"), *map(str, more)]
+    return subprocess.run([sys.executable, str(SCRIPT), *logs], capture_output=True, text=True)
 
 
 def test_post_known_answer(tmp_path):
@@ -148,6 +147,21 @@ def test_post_known_answer(tmp_path):
 def test_post_reads_each_measure():
     values = trim_post.read_measures(CASES / "trim_known.log")
     assert values == {"zero_code": 28, "zero_mode": 1, "gain_code": 108, "gain_mode": 2, "step_code": 106, "step_mode": 0}
+
+
+def test_post_reads_measures_over_two_logs(tmp_path):
+    lines = (CASES / "trim_known.log").read_text().splitlines()
+    gain = [line for line in lines if line.startswith("gain_")]
+    (tmp_path / "gain.log").write_text("\n".join(gain) + "\n")
+    (tmp_path / "rest.log").write_text("\n".join(line for line in lines if line not in gain) + "\n")
+    for order in (("rest.log", "gain.log"), ("gain.log", "rest.log")):
+        values = trim_post.read_measures(*(tmp_path / name for name in order))
+        assert values == trim_post.read_measures(CASES / "trim_known.log")
+    (tmp_path / "run.log").write_text((tmp_path / "rest.log").read_text())
+    done = run_post(tmp_path, None, tmp_path / "gain.log")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n")[:3] == ["offset_word = -4", "gain_word = 410", "reading = 62.4609"]
+    assert "no value of gain_code" in run_post(tmp_path).stderr
 
 
 def test_post_fails_on_a_missing_measure(tmp_path):
@@ -181,11 +195,13 @@ def test_post_fails_on_a_repeated_measure(tmp_path):
     text = (CASES / "trim_known.log").read_text()
     (tmp_path / "run.log").write_text(text + text)
     assert "printed 2 times" in run_post(tmp_path).stderr
+    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "again.log").write_text(text)
+    assert "printed 2 times" in run_post(tmp_path, None, tmp_path / "again.log").stderr
 
 
 def test_post_fails_without_a_log(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "run.log" in done.stderr
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    assert subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, env=environment).returncode != 0
+    assert subprocess.run([sys.executable, str(SCRIPT)], capture_output=True).returncode != 0

@@ -70,18 +70,28 @@ def compose(deck, header, netlist, control=None):
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, ".end", ""])
 
 
-def simulate(name, text, folder):
+def launch(name, text, folder):
+    """Starts one ngspice run of a deck in the folder, writing NAME.sp and NAME.log."""
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+    with (folder / f"{name}.log").open("w") as output:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def finish(name, process, folder):
+    """The log of a launched run once it ends; a failed run raises."""
+    code = process.wait()
+    log = folder / f"{name}.log"
     output = log.read_text()
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited with {code}, see {log}")
     measure.check_log(output, name)
     return output
+
+
+def simulate(name, text, folder):
+    return finish(name, launch(name, text, folder), folder)
 
 
 def pick(output, names, bench):
@@ -156,11 +166,10 @@ def block_figures(folder, header, netlist, temperature):
     return model.Figures.from_values(values)
 
 
-def transistor_codes(folder, header, netlist):
-    """Codes of the zero test, the gain test and the 4.0 mV step from one channel transient, and the trim."""
-    output = simulate("trim", compose(BENCHES / "trim.sp", header, netlist), folder)
+def transistor_codes(output, folder):
+    """Codes of the zero test, the gain test and the 4.0 mV step from the channel transients, and the trim."""
     found = pick(output, ["detector_mv", "held_mv"], "trim bench")
-    codes = trim_post.read_measures(folder / "trim.log")
+    codes = trim_post.read_measures(folder / "trim.log", folder / "trim_gain.log")
     trimmed = trim_post.figures(codes)
     found.update(zero_code=codes["zero_code"], step_code=codes["step_code"],
                  codes=codes["step_code"] - codes["zero_code"], offset_word=trimmed["offset_word"],
@@ -171,8 +180,18 @@ def transistor_codes(folder, header, netlist):
 def main():
     try:
         folder, header, netlist, temperature = environment()
-        figures = block_figures(folder, header, netlist, temperature)
-        transistors = transistor_codes(folder, header, netlist)
+        # Each channel transient takes longer than all the block decks together, so both run beside them.
+        channels = {name: launch(name, compose(BENCHES / f"{name}.sp", header, netlist), folder)
+                    for name in ("trim", "trim_gain")}
+        try:
+            figures = block_figures(folder, header, netlist, temperature)
+            finish("trim_gain", channels["trim_gain"], folder)
+            transistors = transistor_codes(finish("trim", channels["trim"], folder), folder)
+        finally:
+            for process in channels.values():
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
         detector_mv = transistors["detector_mv"]
 
         zero, step, codes = model.step_codes(figures, detector_mv)
