@@ -1,7 +1,7 @@
 * Sources, phases, the sampler with its neighbours and the pedestal and ratio measures, shared by the
 * channel's sampler bench, which the model runs, and the sampler configuration's own.
 
-.param vcmh_level=0.75 in_level=0.9 step=0 tclk=40n edge=1n period={625*tclk}
+.param vcmh_level=0.75 in_level=0.9 step=20m tclk=40n edge=1n period={625*tclk}
 
 * SUPPLY, REFERENCES AND BIAS
 vsup VDD 0 {vdd}
@@ -20,9 +20,10 @@ xdrv VDD 0 clamp_in hold_in rst_in 0 0 0 0 0
 + clamp_t clamp_b hold_t hold_b rst_t rst_b dn_t dn_b run_t run_b clk_t zero_t zero_b sel_t sel_b drivers
 
 * PREAMPLIFIER OUTPUTS
-* Thevenin sources through copies of the second stage's load resistor. The step, if any, is
-* differential and comes while X and H float together, as the detector step does in the channel.
-vstep step_src 0 pwl(0 0 {105*tclk} 0 {105*tclk+1u} {step})
+* Thevenin sources through copies of the second stage's load resistor. A differential step comes and
+* goes while X and H float together, as the detector step does in the channel, so one run gives both
+* sides' ratios and, with the input back at zero, the pedestal.
+vstep step_src 0 pwl(0 0 {105*tclk} 0 {105*tclk+1u} {step} {205*tclk} {step} {205*tclk+1u} 0)
 bp outp_src 0 v={in_level}+v(step_src)/2
 bn outn_src 0 v={in_level}-v(step_src)/2
 xroutp outp_src OUTP 0 sky130_fd_pr__res_high_po w=2.85 l=778.21
@@ -40,39 +41,27 @@ cw_ramp RAMP 0 20f
 cw_twin TWIN 0 20f
 cw_comp COMP 0 5f
 
-.control
-set num_threads=1
-save v(HP) v(HN) v(OUTP) v(OUTN) v(VCMH)
-let held_p = vector(2)
-let held_n = vector(2)
-let out_p = vector(2)
-let out_n = vector(2)
-let reference = 0
-let case = 0
-while case < 2
-  let amount = case * 20m
-  alterparam step = $&amount
-  reset
-  tran 1n 13.44u
-  * after the hold and both reset gates have opened, before the discharge would start
-  meas tran hp_now find v(HP) at=13.436u
-  meas tran hn_now find v(HN) at=13.436u
-  meas tran outp_now find v(OUTP) at=13.436u
-  meas tran outn_now find v(OUTN) at=13.436u
-  meas tran vcmh_now find v(VCMH) at=13.436u
-  let held_p[case] = hp_now
-  let held_n[case] = hn_now
-  let out_p[case] = outp_now
-  let out_n[case] = outn_now
-  let reference = vcmh_now
-  destroy $curplot
-  let case = case + 1
-end
-let pedestal_mv = (held_p[0] - held_n[0]) * 1e3
-let ratio_p = (held_p[1] - held_p[0]) / (out_p[1] - out_p[0])
-let ratio_n = (held_n[1] - held_n[0]) / (out_n[1] - out_n[0])
-let ratio = (ratio_p + ratio_n) / 2
-let mismatch_pct = (ratio_p / ratio_n - 1) * 100
-let common_mv = ((held_p[0] + held_n[0]) / 2 - reference) * 1e3
-print pedestal_mv ratio_p ratio_n ratio mismatch_pct common_mv
-.endc
+.tran 1n 13.44u
+
+* RATIOS
+* before the step and after it, both with the clamp open and the hold closed
+.meas tran hp_before find v(HP) at=4.1u
+.meas tran hn_before find v(HN) at=4.1u
+.meas tran outp_before find v(OUTP) at=4.1u
+.meas tran outn_before find v(OUTN) at=4.1u
+.meas tran hp_after find v(HP) at=8.1u
+.meas tran hn_after find v(HN) at=8.1u
+.meas tran outp_after find v(OUTP) at=8.1u
+.meas tran outn_after find v(OUTN) at=8.1u
+.meas tran ratio_p param='(hp_after-hp_before)/(outp_after-outp_before)'
+.meas tran ratio_n param='(hn_after-hn_before)/(outn_after-outn_before)'
+.meas tran ratio param='(ratio_p+ratio_n)/2'
+.meas tran mismatch_pct param='(ratio_p/ratio_n-1)*100'
+
+* PEDESTAL
+* after the hold and both reset gates have opened, before the discharge would start
+.meas tran hp_held find v(HP) at=13.436u
+.meas tran hn_held find v(HN) at=13.436u
+.meas tran vcmh_held find v(VCMH) at=13.436u
+.meas tran pedestal_mv param='(hp_held-hn_held)*1000'
+.meas tran common_mv param='((hp_held+hn_held)/2-vcmh_held)*1000'

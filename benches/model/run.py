@@ -138,11 +138,11 @@ def block_figures(folder, header, netlist, temperature):
     show(values)
 
     # SAMPLER, RAMP AND SENSE AMPLIFIER
-    for deck, names in (("sampler.sp", ["ratio", "pedestal_mv"]),
-                        ("ramp.sp", ["lsb_mv", "discharge_steps"]),
-                        ("resolve.sp", ["offset_low_mv", "offset_high_mv"])):
-        output = simulate(deck[:-3], compose(BENCHES / deck, header, netlist), folder)
-        found = pick(output, names, deck[:-3] + " bench")
+    for deck, names in ((BENCHES / "sampler.sp", ["ratio", "pedestal_mv"]),
+                        (HERE / "discharge.sp", ["lsb_mv", "discharge_steps"]),
+                        (BENCHES / "resolve.sp", ["offset_low_mv", "offset_high_mv"])):
+        output = simulate(deck.stem, compose(deck, header, netlist), folder)
+        found = pick(output, names, deck.stem + " deck")
         show(found)
         values.update(found)
 
