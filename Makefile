@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners noise-histogram datasheet-plots clean
+.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners noise-histogram datasheet-plots mim-unit clean
 
 all: typical
 
@@ -42,6 +42,17 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout-plots: layout
 	for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# a lone MIM unit with the narrow and the full top contact, extracted, against the kit's model
+MIM_UNITS = narrow:+3 full:100
+
+mim-unit:
+	rm -rf build/mim_unit && mkdir -p build/mim_unit
+	cd build/mim_unit && for unit in $(MIM_UNITS); do \
+	    CCOV=$${unit#*:} TAG=$${unit%%:*} magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/mim_unit.tcl \
+	        </dev/null >$${unit%%:*}.log 2>&1 || { tail -20 $${unit%%:*}.log; exit 1; }; \
+	    test -s mim_unit_$${unit%%:*}.gds || exit 1; done
+	$(SIGNOFF) sim signoff/mim_unit/mim_unit.toml mim --corner tt,cap_high,cap_low --out build/mim_unit/signoff
 
 # CONTROL THROUGH THE OPENROAD FLOW
 flow:
