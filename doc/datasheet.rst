@@ -4,10 +4,11 @@ nahfeld-readout column read channel
 The channel digitises the DC response of an antenna-coupled cold-FET terahertz
 detector into one 8-bit code per 25 us period. The detector's source is
 chopped at 40 kHz by the channel's own modulation clock. A two-stage
-resistively loaded preamplifier (34 dB) raises the detector step, a correlated
-double sampler locked to the chop stores the source-off level and holds the
-difference, and a single-slope ramp with a StrongARM sense amplifier converts
-the held sample during the next half period. One 25 MHz clock runs
+resistively loaded preamplifier (34 dB) raises the detector step, a
+differential correlated double sampler locked to the chop stores the
+source-off level of both outputs and holds the difference, and a single-slope
+ramp with a StrongARM sense amplifier converts the held difference during the
+next half period. One 25 MHz clock runs
 everything, so every phase is locked to the chop.
 
 The channel is made for SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is one
@@ -20,21 +21,22 @@ Block diagram
 
 ::
 
-             VCMI   TEST_IN                              VCMH                  VCMH  IBIAS
-               |      |                                   |                      |     |
-   detector  +-v------v--+   IN/INN  +---------+  OUTP  +-v-------+   H    +-----v-----v-+
-   10 kOhm ->| input_mux |---------->| preamp  |------->| sampler |------->|             |
-             | 1:100 div |           | 2 pairs | OUTN   | Cs  Ch  |        | sense_amp   |--> COMP
-             +-----------+           | 34 dB   |---+    +---------+  RAMP  | input stage |
-                   ^                 +----^----+   +--> dummy sampler +--->| StrongARM   |
-                   |                      | VBN                       |    | SR latch    |
-                   |                 +----+----+                 +----+--+ +------^------+
-                   |                 |  bias   |---------------->| ramp  |        |
-                   |                 | const-gm|   VBN           | C_R   |        |
-                   |                 +---------+                 +---^---+        |
-                   |  zero, sel           clamp, hold                | rst dn run | clk
-             +-----+------------------------+------------------------+------------+--+
-             |                          drivers (complementary)                      |
+             VCMI   TEST_IN                             VCMH                    IBIAS
+               |      |                                  |                        |
+   detector  +-v------v--+  IN/INN  +---------+  OUTP  +--v------+   HP   +-----------+
+   10 kOhm ->| input_mux |--------->| preamp  |------->| sampler |------->| sense_amp |--> COMP
+             | 1:100 div |          | 2 pairs |  OUTN  | Cs Ch   |   HN   | input     |
+             +-----------+          | 34 dB   |------->| 2 sides |------->| stage,    |
+                   ^                +----^----+        +--^---^--+        | StrongARM,|
+                   |                     | VBN       CHP  |   | CHN       | SR latch  |
+                   |                +----+----+    +------+---+------+    +-----^-----+
+                   |                |  bias   |    | ramp: C_R, twin |          |
+                   |                | const-gm|    | C_T, source,    |<- VCMH   |
+                   |                +---------+    | sink, resets    |          |
+                   |                                +--------^--------+          |
+                   |  zero, sel          clamp, hold         | rst dn run        | clk
+             +-----+-----------------------+-----------------+------------------+--+
+             |                          drivers (complementary)                     |
              +------------------------------------^---------------------------------+
                                                   |  phases, 25 MHz
                                         +---------+---------+
@@ -42,13 +44,19 @@ Block diagram
                                         | 625 clocks/period |--> mod (40 kHz source chop)
                                         +-------------------+
 
-A 4.0 mV detector step gives about 100 mV at the sampled output OUTP, the
-sampler passes Cs/(Cs+Ch+Cp), about 0.77, to the hold node H, and the ramp
-rises about 1.25 mV a clock at tt, so the step reads 64 codes above the zero
-code. The ramp starts 32 codes below the hold common level VCMH, so the zero
-code is 32 and negative inputs convert. A code is the number of ramp steps
-before the first decision that the ramp is above the sample. It saturates at
-0 and 255 and never wraps.
+A 4.0 mV detector step gives about 200 mV between the preamplifier outputs
+OUTP and OUTN (differential gain 50). Each side of the sampler passes
+Cs/(Cs+Ch+Cp), about 0.37 with the drawn sampler, to its hold node, so the
+held difference HP - HN moves about 75 mV. After the on sample the ramp is
+discharged for 32 clocks and then rises about 1.28 mV a clock at tt. It
+reaches HN through the bottom plate of HN's hold capacitor, HP's hold
+capacitor sits on a twin of the ramp capacitor that never ramps, and the
+sense amplifier compares HN with HP. HN takes about 0.94 of each ramp step
+and HP follows HN by up to 4%, so a code is about 1.18 mV of HN - HP and the
+step reads 64 to 65 codes above the zero code. HN starts 32 ramp steps below
+its held level, so the zero code is 33 and negative inputs convert. A code is
+the number of decisions before the first one that finds HN above HP. It
+saturates at 0 and 255 and never wraps.
 
 Pins
 ----
@@ -75,7 +83,10 @@ Analog channel (``channel``):
        gain-test current makes the test step read low (100 Ohm gives 3.2% low).
    * - VCMH
      - in
-     - hold common level and ramp reset level, 0.75 V, 0.7 to 0.8 V supported
+     - hold common level and reset level of the ramp and its twin, 0.75 V,
+       0.7 to 0.8 V supported. It supplies the reset charge of the ramp and the
+       twin, 0.055 uA on average at tt (step bench in the CI run of 3216638,
+       transistors).
    * - IBIAS
      - in
      - bias current for the ramp source, 1 uA sunk
@@ -89,7 +100,7 @@ Analog channel (``channel``):
      - phases from the control
    * - COMP
      - out
-     - sense amplifier decision, high when the ramp is above the sample
+     - sense amplifier decision, high when HN, lifted by the ramp, is above HP
 
 Control (``control``, SystemVerilog):
 
@@ -109,7 +120,8 @@ Control (``control``, SystemVerilog):
    * - test_mode[1:0]
      - in
      - 00 normal, 01 inputs shorted (zero test), 10 divider (gain test), 11
-       normal. Static tester pin, latched at the start of each pair.
+       normal. Static tester pin, taken at the start of each pair (count 312,
+       and the first clock edge after release).
    * - comp
      - in
      - sense amplifier decision
@@ -138,39 +150,46 @@ A period is 625 clocks. Count 0 is the rising edge of mod (source on).
    * - Count
      - Event
    * - 0
-     - mod rises. X and H float together (clamp open, hold closed).
-   * - 4 to 99
-     - RAMP_RST puts the ramp capacitor at VCMH
-   * - 100 to 131
-     - RAMP_DN discharges it for 32 clocks, to 32 codes below zero
-   * - 309
-     - hold opens, which samples the on level
+     - mod rises. X and H float together on both sides (clamp open, hold
+       closed), and the ramp and its twin are held at VCMH.
+   * - 289
+     - hold opens, which samples the on level on HP and HN
+   * - 290
+     - RAMP_RST falls, so the ramp and the twin float one clock after the hold
+       nodes are isolated
+   * - 291 to 322
+     - RAMP_DN discharges the ramp for 32 clocks, taking HN 32 codes down
    * - 312
-     - mod falls, the clamp closes, test_mode is latched for the next pair
-   * - 313 to 569
-     - RAMP_RUN, 256 decisions, counter 0 to 255
-   * - 570
-     - code register loads, valid pulses
-   * - 572
-     - hold closes, which resets Ch to VCMH through X
+     - mod falls, the clamp closes, test_mode is taken for the next pair
+   * - 323 to 578
+     - RAMP_RUN and 256 decisions of the comparator clock; decisions 0 to 254
+       are counted
+   * - 579
+     - code register loads, valid pulses for one clock
+   * - 580
+     - hold closes, which resets HP and HN to VCMH through the clamped X;
+       RAMP_RST rises and returns the ramp and the twin to VCMH
    * - 621
      - clamp opens, which samples the off level
 
 ::
 
-   count     0          100                    309                          570    
-   mod       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___________________________________
-   clamp     ___________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|
-   hold      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________|‾‾‾‾‾
-   ramp_rst  |‾‾‾‾‾‾‾‾‾‾|__________________________________________________________
-   ramp_dn   ___________|‾‾|_______________________________________________________
-   ramp_run  ___________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______
-   valid     _______________________________________________________________|______
+      count     0         289  290  291    312  323               578  579  580      621
+      mod       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________________________________________
+      clamp     ___________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____
+      hold      ‾‾‾‾‾‾‾‾‾‾|_________________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
+      ramp_rst  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
+      ramp_dn   ____________________|‾‾‾‾‾‾‾‾‾‾‾|_________________________________________
+      ramp_run  ________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________________
+      comp_clk  ________________________________|‾|_|‾|_|‾|_|‾|_|‾|_|‾|___________________
+      valid     _______________________________________________________|‾‾‾‾|_____________
 
-Reset holds mod low with the clamp, the hold gate and the ramp reset closed,
-and releases into count 312, so the first off sample comes 12.4 us after
-release and the first valid code 35.3 us after it. The conversion right after
-release is never flagged valid. The off and on samples of one code always
+Reset holds mod low with the clamp and hold gates and both ramp resets
+closed, and releases into count 580. The first off sample comes 1.64 us after
+release and the first valid code 25.0 us after it, and every code after
+release is valid and sees the same history as any later one. The first pair
+takes test_mode at the first clock edge after release, so a mode held through
+reset applies to the first code. The off and on samples of one code always
 share one mode, so a change of test_mode never spoils a code.
 
 Trim
@@ -235,33 +254,30 @@ Every row below is a row of the specification or of the project, judged by
 the sign-off at the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
 The sense amplifier and the sampler are simulated from their extracted
-layouts (capacitance only) in every transistor bench; the other blocks are
-schematics with estimated wire loads. Noise rows are .noise estimates on the
-schematic.
+layouts (capacitance only) in every bench that holds them; the other blocks
+are schematics with estimated wire loads. Noise rows are .noise estimates,
+and the channel power row is the current from VDD alone, bench bias
+excluded.
 
 .. include:: characteristics.rst
 
 Longer runs, recorded under ``runs/`` with the commit each ran on:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Result
-     - Run
-   * - Zero code before trim, slow_cold, 60 mismatch samples
-     - 16 to 48
-     - 26 to 34, mean 29.7, sigma 1.94
-     - ``make zero-mismatch`` on af7275f (extracted sense amplifier and sampler)
-   * - Gain test against detector gain, tt, 20 mismatch samples
-     - at most 2%
-     - 0.16 to 0.65%, sigma 0.14%
-     - ``make gain-mismatch`` on e7341a7 (extracted sense amplifier and sampler)
-   * - 4.0 mV step at eight crossed corners
-     - 32 to 128 codes
-     - 55 to 73
-     - ``make crossed-corners`` on 35fc99c (extracted sense amplifier and sampler)
+- ``runs/zero_mismatch.txt``, ``make zero-mismatch`` on 3216638: the zero
+  code at slow_cold over 60 fixed-seed mismatch samples, 29 to 36 codes, mean
+  32.68, sigma 1.71
+  (transistors, extracted sense amplifier and sampler).
+- ``runs/gain_mismatch.txt``, ``make gain-mismatch`` on 3216638: the gain
+  test at tt over 20 fixed-seed mismatch samples, 0.14 to 0.64%, sigma 0.14% (the same netlists).
+- ``runs/crossed_corners.txt``, ``make crossed-corners`` on 3216638: each
+  block's shortest bench at eight corners that cross process, supply,
+  temperature and the passives. The 4.0 mV step reads 57 to 73 codes, the
+  gain test 0.31 to 0.48%, the input noise 15.2 to 21.3 nV/rtHz and the
+  supply rejection 67.2 to 68.0 dB; the ramp start reaches 0.26 code at ff,
+  1.62 V, 85 C, where no row binds it (the same netlists; noise and supply
+  rejection on the schematic preamplifier).
+- ``runs/noise_histogram.txt``, ``make noise-histogram`` on 3216638: the
+  sampled noise (Noise, below; model).
 
 Transfer
 --------
@@ -270,98 +286,92 @@ Transfer
 
 Codes against the detector step at the three corners, from the model with
 each corner's block figures (lines), and the transistor channel's zero-test
-and 4.0 mV codes (points), from ``make datasheet-plots`` on b14bd7e. The
-model reads 64, 68 and 58 codes for 4.0 mV at tt, slow_cold and fast_hot
-against the transistors' 64, 68 and 59, and the trim brings the 4.0 mV step
-to 64.0, 64.0 and 65.1 codes.
+and 4.0 mV codes (points), from ``make datasheet-plots`` on 3216638.
 
 Noise
 -----
 
 .. image:: input_noise.png
 
-Input-referred noise density of the preamplifier and input network at the
-three corners, detector noise excluded (noise bench in ``make
-datasheet-plots`` on b14bd7e, schematic .noise). The specification binds it
-at 40 kHz.
+Input-referred noise density of the preamplifier and input network on the
+difference that the sampler takes, with both sides of the sampler as load and
+X floating, at the three corners, detector noise excluded (noise bench in
+``make datasheet-plots`` on 3216638, .noise on the schematic preamplifier and
+the extracted sampler). The specification binds it at 40 kHz. The noise row
+takes the worse of the two static phases of the sampler (clamp closed, and X
+and H floating together), which agree to within 0.01 nV/rtHz.
 
 .. image:: noise_histogram.png
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise of the sampled channel is an estimate from .noise:
-the model draws the sampled noise of the preamplifier, the kT/C of Cs and Ch,
-the ramp and the sense amplifier for every period of a long record and
-converts it (``make noise-histogram``, ``runs/noise_histogram.txt``). The
-StrongARM's own noise at the decision is not included.
+the model draws the sampled noise of the preamplifier's differential output,
+the kT/C of both sides' clamp and hold gates, the reset kT/C of the ramp and
+its twin, the ramp's current noise and the sense amplifier's input stage for
+every period of a long record and converts it (``make noise-histogram``,
+``runs/noise_histogram.txt``). The StrongARM's own noise at the decision is
+not included.
 
-.. list-table::
-   :header-rows: 1
+At tt the sampled noise on the held difference HP - HN is 346 uV rms
+(preamplifier 308, clamp kT/C 40, hold kT/C 32, ramp 50, sense amplifier's
+input stage 141), which is 0.30 code, or 18.5 uV rms at the detector for the
+code of one period. With the code's quantisation, the dark and the 4.0 mV
+codes spread 0.44 and 0.46 code rms over 100,000 periods each. At the
+detector's 1 kV/W the NEP is 18.4 pW/rtHz at 40 kHz and 18.5 nW rms for the
+code of one period (``make noise-histogram`` on 3216638,
+``runs/noise_histogram.txt``; model, with the block figures of a model bench
+run on the extracted sampler and sense amplifier).
 
-   * - Figure at tt
-     - Value
-     - Source
-   * - input-referred density at 40 kHz
-     - 18.4 nV/rtHz
-     - noise bench, schematic .noise
-   * - NEP at 40 kHz for Rv = 1 kV/W
-     - 18.4 pW/rtHz
-     - Vn/Rv from the density above
-   * - sampled noise at the hold node
-     - 833 uV rms (0.66 code)
-     - model, estimate from .noise
-   * - the same, referred to the detector
-     - 43.2 uV rms, or 43.2 nW rms for the code of one period
-     - model, estimate from .noise
-   * - code rms over 100,000 periods, dark and 4.0 mV
-     - 0.76 and 0.74 code
-     - model, with the quantisation of the code
+Supply and reference rejection
+------------------------------
 
-The preamplifier's output OUTP carries the bias reference's noise as common
-mode, and the sampler takes OUTP alone. At tt OUTP has 1.41 uV/rtHz at 40 kHz,
-of which the difference between the outputs accounts for 0.46 uV/rtHz, so
-the sampled noise is larger than the input-referred density suggests (Known
-limitations).
+Rejection of a supply ripple at 40 kHz, referred to the detector, on the held
+difference HP - HN with X and H floating behind the closed hold gates (psrr
+bench, .ac): 67.63 to 67.64 dB at the three corners, against the 60 dB of the
+row psrr_db (CI run of 3216638; schematic preamplifier and input network,
+extracted sampler). A supply ripple reaches both outputs alike, and only the
+preamplifier's and the two sides' mismatch turn it into a difference. The
+ramp and the sense amplifier are not in this figure.
 
-Supply rejection
-----------------
-
-Rejection of a supply ripple at 40 kHz, referred to the detector, from the
-preamplifier and the input network (psrr bench, schematic .ac):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - OUTP alone (reaches the code)
-     - Between OUTP and OUTN
-     - OUTP per volt of supply
-   * - tt
-     - 28.8 dB
-     - 67.6 dB
-     - 0.907
-   * - slow_cold
-     - 28.4 dB
-     - 67.6 dB
-     - 0.903
-   * - fast_hot
-     - 29.0 dB
-     - 67.6 dB
-     - 0.908
-
-These come from ``make psrr`` on b14bd7e (``runs/psrr.txt``).
-
-The sampler takes OUTP alone, so a supply ripple reaches the hold node almost
-as it reaches OUTP's common mode, and the single-ended figure is the one that
-reaches the code. A 1 mV ripple at 40 kHz locked to the chop reads as up to
-about 1.2 codes in its worst phase. The sampler, ramp and sense amplifier are
-not in this figure.
+A 40 kHz ripple of 10 mV amplitude on VCMH locked to the chop, through the off
+sample, the on sample and the conversion of a dark pair, moves the converted
+difference HN - HP by 0.005 code at tt, and the code not at all (ripple bench
+in the CI run of 3216638, transistors). During the acquisition VCMH reaches
+both sides alike, and after the on sample both hold capacitors float on equal
+capacitors.
 
 Power and area
 --------------
 
-Channel power at tt, 1.8 V, 27 C, bench bias excluded, is given in the
-characteristics above (step bench). The control runs on the digital supply,
-and its power is not included.
+.. list-table::
+   :header-rows: 1
+
+   * - Supply or reference
+     - Figure at tt
+     - Source
+   * - VDD, analog channel (row channel_power)
+     - 107.66 uW
+     - step bench, average over the 4.0 mV step's period, CI run of 3216638
+       (transistors, extracted sense amplifier and sampler)
+   * - VCMH
+     - 0.055 uA drawn
+     - the same run
+   * - VCMI
+     - 0.000 uA in normal mode (about 1 pA); about 4 uA in the on half of
+       the gain test only
+     - the same run; gain bench for the gain test
+   * - IBIAS
+     - 1 uA sunk
+     - by design, from the array's reference
+   * - control, digital supply
+     - 110 uW at the flow's slow corner, 157 uW at its fast corner, with the
+       stock flow's default switching activity (64% of it the clock tree)
+     - report_power of the routed control in the flow bench, CI run of
+       3216638; not a figure at tt
+
+The row channel_power holds the current from VDD of the analog channel only.
+The control draws nothing in the transistor benches (d_cosim) and runs on the
+digital supply.
 
 .. list-table::
    :header-rows: 1
@@ -372,9 +382,9 @@ and its power is not included.
    * - sense amplifier (drawn)
      - 32.0 um by 84.9 um
      - 2717 um2
-   * - sampler (drawn)
-     - 132.4 um by 119.5 um
-     - 15809 um2
+   * - sampler, both sides (drawn)
+     - 179.0 um by 137.3 um
+     - 24578 um2
 
 .. image:: sense_amp_layout.png
 .. image:: sampler_layout.png
@@ -385,32 +395,26 @@ Control
 The control goes through the stock OpenROAD flow on sky130hd by one script
 (``flow/run.sh``) at 25 MHz, with the slow and fast corners and a 5% derate.
 
-The routed control has 9.39 ns of worst setup slack and 0.15 ns of worst
-hold slack over both corners, and no routing, antenna, slew, capacitance or
-fanout violation (flow bench, in the characteristics above). The worst setup
-path runs from rst_n into the comparator clock gate's latch, and the worst
-hold path from clk through the gate to comp_clk at the fast corner.
+In the CI run of 3216638 the routed control had a worst setup slack of
+9.21 ns, a worst hold slack of 0.10 ns and no routing or DRC violations (flow
+bench, rows flow_setup_slack, flow_hold_slack and flow_violations).
 
 Known limitations
 -----------------
 
-- The sampler takes one preamplifier output, so supply noise between the two
-  samples reaches the hold node (Supply rejection above), and so does the
-  bias reference's noise, which sets most of the sampled noise (0.66 code rms
-  at tt, model). A filter on the bias line or a sampler on both outputs would
-  reduce both.
 - VCMI and VCMH come from the array's references. In the 32-column array the
-  VCMI source must stay under 15 Ohm at 40 kHz.
-- Every held sample sits 4.5 to 6.3 mV below VCMH, because the ramp reset
-  couples through the sense amplifier's input pair onto X and H while they
-  float together. The term is the same for every code at one corner, and the
-  zero trim removes it.
-- The hold node follows the ramp during the conversion through the sense
-  amplifier's input pair, so a large sample reads a few percent more codes
-  than its held step. The gain trim removes it.
-- The ramp starts up to 0.41 code off VCMH minus 32 codes at some corners,
-  against 0.17 at slow_cold, where the ramp budget is set. The cause is not
-  found.
-- The array needs a low-impedance ramp buffer, because a shared ramp would
-  carry every column's comparator load and crosstalk.
-- Only the sense amplifier and the sampler are drawn.
+  VCMI source must stay under 15 Ohm at 40 kHz. VCMH must settle X and H by
+  the clamp's opening, and in the array the ramp and the twin need a
+  low-impedance buffer, because each column's hold capacitor and kickback
+  load them.
+- HP follows HN through the sense amplifier's common source by up to 4% near
+  the crossing, so a code is about 4% smaller than HN's lift alone, and the
+  converted difference starts about 31.4 of its own codes below the held one
+  rather than 32. Both are the same in every period and the trim removes
+  them.
+- The zero code of a die depends on the sense amplifier's offset (about
+  1.8 mV sigma) and the ramp's source and sink mismatch, and the zero trim
+  removes it.
+- Only the sense amplifier and the sampler are drawn. The sense amplifier's
+  two MIM capacitors carry about 3 to 4 fF each of metal counted twice by
+  the extraction, alike on both sides.

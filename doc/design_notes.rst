@@ -49,6 +49,47 @@ Ramp bench from a real state
   at slow_cold read 0.42 and 0.48 code (the same bench with two samples), so
   the source and sink mismatch, not the reset, sets the start error of a die.
 
+Ramp start with the twin
+  The ramp bench of revision 2 carries both sides of the sampler, the twin
+  and the sense amplifier, runs five pairs after the release (dark, code 0,
+  dark, code 255, dark) and takes the start in the dark periods after the
+  code-0 and the code-255 conversion. With the first twin (1.5 um reset gates
+  on both capacitors, the 8/16 sink pair) the start against VCMH minus 32
+  codes read 0.16 code at tt, 0.02 at slow_cold and 0.22 at fast_hot, but it
+  rested on two terms of opposite sign. The ramp fell 31.89 steps in its 32
+  clocks at slow_cold and 32.15 at fast_hot, because the sink's drain sits at
+  the ramp while the diode's sits at its own gate voltage, below the ramp at
+  fast_hot and above it at slow_cold, and the reset gates' turn-off charge
+  lowered it by a further 0.07 code. With the reset gates widened for
+  settling (below), the same bench read 0.28 code at fast_hot. The sink pair
+  is now two 8/16 units in series a side, which halves the drain's effect:
+  the ramp falls 31.82 to 31.95 steps, and the start reads 0.04 code at tt,
+  0.04 at slow_cold and 0.08 at fast_hot, and at most 0.15 code over VCMH
+  0.7 to 0.8 V at the three corners (``signoff sim signoff/channel.toml ramp
+  --corner tt,slow_cold,fast_hot --at vcmh_level=0.7,0.8`` on 850384f,
+  extracted sampler and sense amplifier).
+
+  The converted difference starts nearer 31.4 of its own codes below the held
+  one. Both reset gates leave the same charge on C_R and C_T, and HP follows
+  HN down during the discharge through the sense amplifier's common source
+  and pulls the twin with it, so the ramp sits 31.59 to 31.62 steps below the
+  twin and HN - HP moves 31.41 to 31.45 codes of its own slope. The term is
+  the same in every period of a die, so the zero trim removes it, and the
+  model takes the discharge from this bench.
+
+Settling before the off sample
+  From count 580 the ramp returns from its top to VCMH through its reset gate
+  and drags HN through Ch, while HN returns to VCMH through the hold and clamp
+  gates in series. With 1.5 um reset gates the next sample after a code-255
+  conversion still carried 0.09 code of it at slow_cold with VCMH at 0.8 V,
+  against the 0.03 code that the plan allows (``signoff sim
+  signoff/channel.toml ramp --corner slow_cold --at vcmh_level=0.8`` on
+  5c1938e). The ramp's reset, at about 150 ns, was the slowest of the three
+  nodes. Both reset gates are now 3 um, and the next sample's error is at
+  most 0.022 code there and 0.006 code at VCMH 0.75 V (the ramp bench runs
+  above, 850384f). The wider gates' turn-off charge lands on C_R and C_T
+  alike.
+
 Channel
 -------
 
@@ -65,6 +106,19 @@ Hold node follows the ramp
   this coupling taken in (sizing of the ramp), and the step bench then read
   64. The coupling stays in the design as a gain term that the gain trim
   removes; a smaller input pair would reduce it at the cost of offset.
+  Revision 2 takes the ramp off the sense amplifier, and the coupling now runs
+  from HN to HP (HP follows HN, below).
+
+HP follows HN
+  The plan put the share of HN's movement that HP follows through the sense
+  amplifier's common source at about 1%. The model bench's share deck
+  (``benches/model/follow.sp``) drives the ramp with HP, HN and the twin
+  floating and reads 0.5% with HN 150 mV below HP, rising to 4.2% at the
+  crossing, and a lift of HN by the ramp of 0.934 to 0.941 (model bench at
+  tt on 5c1938e, extracted sampler and sense amplifier). Each code is
+  therefore about 4% smaller than the lift alone gives, and the discharge is
+  as much shorter in codes. The model takes both shares as tables over the
+  level of HP and the distance of HN below it.
 
 Ramp reset between the samples
   Every held sample sits below VCMH by a fixed amount, because the ramp reset
@@ -76,59 +130,39 @@ Ramp reset between the samples
   on 35fc99c): -5.49 mV at tt, -4.45 mV at slow_cold and -6.27 mV at
   fast_hot. The term is the same for every code at one corner, because the
   ramp always runs all 256 steps, so the zero trim removes it. It is part of
-  the zero-code budget.
+  the zero-code budget. Revision 2 resets the ramp and its twin at count 580
+  while X is clamped, so no ramp movement reaches a held sample, and the zero
+  bench's held difference HP - HN before the conversion is 0.00005 mV at
+  slow_cold (``signoff sim signoff/channel.toml zero --corner slow_cold
+  --samples 0`` on 5c1938e, extracted sampler and sense amplifier).
 
 First valid code after reset
   The control used to leave the ramp floating during reset. Its level at
-  release was then whatever the operating point gave, and the conversion after
-  release, which is never flagged valid, could end well below the ramp's usual
-  top. The ramp reset before the first valid code then moved the held sample
-  by a different amount. A change of the hold gate's width that moved only the
-  operating point showed it: at tt the ramp sat at 652 mV instead of 1041 mV
-  before that reset, the held level went from -5.84 to +0.07 mV and the first
-  zero code from 29 to 34 (zero bench at tt, runs by hand with the waveforms
-  of the ramp, X and H). Reset now also closes the ramp reset gate, so the
-  conversion after release starts at VCMH. It skips the pre-discharge, so it
-  ends 32 steps (about 40 mV at tt) above the usual top. The input device on
-  the H side is off that far above H, so the extra swing reaches H only
-  through overlap capacitance. The held level of the first valid code at tt,
-  -5.49 mV, lies within 0.1 mV of the earlier -5.84 mV less the 0.45 mV that
-  the narrower hold gate took off the pedestal.
+  release was then whatever the operating point gave, so the conversion after
+  release, which was never flagged valid, could end well below the ramp's
+  usual top, and the ramp reset before the first valid code moved the held
+  sample by another amount than in any later period. Reset then also closed
+  the ramp reset gate. Revision 2 releases into count 580 with the hold and
+  clamp gates and both reset gates closed, ahead of a whole pair, so every
+  code after release is valid and sees the same history as every later code.
 
 Zero code over 60 samples
   ``make zero-mismatch`` runs the zero bench at slow_cold on 60 fixed-seed
   mismatch samples with the extracted sense amplifier and sampler
-  (``runs/zero_mismatch.txt``, on af7275f). The zero code lies between 26
-  and 34, with mean 29.683 and sigma 1.935 codes. The least code is 10
-  codes above 16 and the mean 7.07 sigma above it. The greatest is 14 codes
-  below 48 and the mean 9.46 sigma below it. The held level before the
-  conversion spreads by 0.043 mV sigma over the samples, against 0.441 mV
-  on 6a93625, before reset held the ramp at VCMH (27 to 35 codes, mean
-  30.217, sigma 1.941 then).
+  (``runs/zero_mismatch.txt``, on 3216638). The zero code lies between 29
+  and 36, with mean 32.683 and sigma 1.712 codes. The least code is 13 codes
+  above 16 and the mean 9.74 sigma above it. The greatest is 12 codes below
+  48 and the mean 8.95 sigma below it. The held difference HP - HN before the
+  conversion spreads by 0.005 mV sigma over the samples, so the sense
+  amplifier's offset and the ramp's source and sink set the spread. Revision
+  1 read 26 to 34, mean 29.683, sigma 1.935 on af7275f.
 
 Gain test over 20 samples
   ``make gain-mismatch`` runs the gain bench at tt on 20 fixed-seed mismatch
   samples with the extracted sense amplifier and sampler
-  (``runs/gain_mismatch.txt``, on e7341a7). The gain test lies within 0.16
-  to 0.65% of the detector gain, sigma 0.14%, against the 2% row. The
-  nominal runs read 0.39% at VCMI 0.9 V and at 0.891 V.
-
-Noise of the sampled output
-  The first channel sampled OUTP alone and put the ramp on the sense
-  amplifier's input pair against the one hold node, while its noise row was
-  measured between OUTP and OUTN. OUTP alone also carries the bias
-  reference's and the second-stage tail's common-mode noise. The noise bench
-  of e73e8e5 with its 40 kHz line changed to ``noise v(OUTP) vdet lin 1 40k
-  40k`` (``signoff sim signoff/channel.toml noise --corner
-  tt,slow_cold,fast_hot`` in a checkout of e73e8e5, schematic) reads 36.8 to
-  58.0 nV/rtHz over the three corners at -40, 27 and 85 C, 56.8 at tt,
-  against 15.2 to 21.3 between the outputs and the specification's
-  35 nV/rtHz. The same path gave 28.4 to 29.0 dB of supply rejection at
-  40 kHz (``make psrr`` on b14bd7e). The fix is the differential sampler of
-  the channel architecture's revision 2: both outputs are sampled, the ramp
-  reaches the negative hold node through the bottom plate of its hold
-  capacitor, and the noise row is measured on the difference that the
-  sampler takes.
+  (``runs/gain_mismatch.txt``, on 3216638). The gain test lies within 0.14
+  to 0.64% of the detector gain, sigma 0.14%, against the 2% row. The
+  nominal runs read 0.376% at VCMI 0.9 V and 0.376% at 0.891 V.
 
 Preamplifier
 ------------
@@ -151,15 +185,29 @@ Sense amplifier
 
 Kickback onto the hold node
   Without cascodes on the input pair, each StrongARM decision kicked the 1 pF
-  node by 12 mV at slow_cold and the +1 mV decision of the resolve bench came
-  out wrong (resolve bench run by hand on the schematic at slow_cold). The input pair now has NMOS cascodes with their gates on VDD;
-  the kick is below 0.07 mV at slow_cold and 0.8 mV peak at fast_hot, gone
-  before the next decision (the same bench, schematic).
+  hold node of revision 1 by several millivolts at slow_cold, and the +1 mV
+  decision of the resolve bench came out wrong. The input pair now has NMOS
+  cascodes with their gates on VDD. The resolve bench, which now drives both
+  inputs from 3 pF hold nodes, reads a peak kick of 0.036 to 0.040 mV at
+  slow_cold over 50 mismatch samples, with at most 2.4 uV left at the next
+  edge (``signoff sim signoff/channel.toml resolve --corner slow_cold
+  --samples 50`` on 5c1938e, extracted).
 
 Input-stage outputs beyond the rails
-  At fast_hot the StrongARM pulled the input stage's outputs 0.8 V down and
-  up to 3.0 V (resolve bench run by hand on the schematic). A 78 fF MIM capacitor on each output absorbs it. 200 fF was
-  too slow to settle in the 20 ns precharge.
+  At fast_hot the StrongARM pulled the input stage's outputs far below ground
+  and above the supply. A 78 fF MIM capacitor on each output absorbs it.
+  200 fF was too slow to settle in the 20 ns precharge.
+
+Both ends of the crossing range
+  In revision 2 the pair crosses at VCMH - 20 mV to VCMH + 140 mV, so 0.68 to
+  0.94 V, and the plan's reading put the pair's drain-source voltage near
+  60 mV at the top at slow_cold with the cascode gates on VDD. The operating
+  point at slow_cold gives 172 mV there and 398 mV at 0.68 V, where the tail
+  keeps 158 mV. Over 50 mismatch samples the slowest 1 mV decision is
+  2.61 ns at 0.68 V and 2.59 ns at 0.94 V, and the two offsets of one sample
+  differ by at most 0.16 mV (resolve bench above), so the cascode gates stay
+  on VDD. The resolve bench searches the second level's offset within 1 mV of
+  the first's and falls back to the whole range if it does not turn there.
 
 Latch history
   With the NAND latch wired straight to the StrongARM outputs, the stored
@@ -167,8 +215,11 @@ Latch history
   next. Two inverters now sit between each output and the latch.
 
 Cross-coupled pair offset
-  The first cross-coupled NMOS pair (1 um by 0.3 um) gave the StrongARM alone
-  7.5 mV offset sigma in a mismatch run of the StrongARM alone (schematic). It is now 3.92 um by 0.6 um.
+  The first cross-coupled NMOS pair (1 um by 0.3 um) set most of the
+  StrongARM's own offset. It is now 3.92 um by 0.6 um, and the whole sense
+  amplifier's offset at slow_cold spreads from -4.53 to +3.91 mV over 50
+  mismatch samples, sigma 1.78 mV (resolve bench in the CI run of 3216638,
+  extracted).
 
 Drawing
 -------
@@ -186,14 +237,54 @@ Sampler via enclosure
 Coupling from X to H
   The first sampler layout put 4.76 fF between X and H. The VCMH bus now runs
   between the X and H buses and the H wire keeps 2.5 um from the Cs plates,
-  which leaves 3.85 fF, most of it Ch's own plate facing the Cs plates.
+  which leaves 3.85 fF, most of it Ch's own plate facing the Cs plates. The
+  differential sampler keeps that order of buses and leaves 1.33 fF between
+  X and H of one side.
 
-Wiring on the sampler's plates
-  The extracted sampler carries 177 fF from X to IN and 55 fF from H to VSS
-  beyond the kit's MIM model, mostly metal 4 over metal 3 under the top
-  plates. Magic counts it beside the MIM model, so it is probably counted
-  twice. It raises Cs and Ch alike, and the extracted ratio Cs/(Cs+Ch+Cp) is
-  0.789 against 0.7905 in the sizing.
+MIM plate capacitance counted twice
+  The extracted single-ended sampler carried 177 fF from X to IN and 55 fF
+  from H to VSS beyond the kit's MIM model. A lone cap_mim_m3_1 unit of
+  22.21 um, drawn by the kit's generator and extracted by signoff
+  (``make mim-unit`` on 333cdff: ``layout/mim_unit.tcl`` draws it, and
+  ``benches/mim_unit.sp`` takes the capacitance between its plates at
+  1 MHz beside the bare kit device), shows why. With the generator's full
+  metal 4 over the top plate (``ccov 100``) Magic adds 43.93 fF between the
+  plates beside the device, 4.39% over the kit's 999.94 fF at tt (3.91% and
+  4.98% of the 1124.4 fF and 882.4 fF with the capacitors high and low).
+  Magic's sky130A technology file puts the MIM layer on a plane after
+  metal 5, so the top plate does not shield the generator's metal 4 contact
+  over it from the metal 3 bottom plate, and 476 um2 of that metal 4 count
+  40.0 fF at 84.03 aF/um2 plus about 4 fF of fringe. The kit's 2 fF/um2
+  already holds everything between the plates, so this is counted twice.
+  The proper fix belongs in the extraction's technology file, which is the
+  kit's and not the project's. The sampler's units are now drawn with the
+  generator's top contact as a 0.665 um strip along one edge (``ccov +3``),
+  which leaves 3.29 fF a unit, 0.33% over the model, with the device and its
+  LVS unchanged (``make mim-unit`` on 333cdff, extracted unit against the
+  kit's model). The sampler's routing then carries 10.9 fF from HP to CHP beside
+  its three units (``signoff extract signoff/sampler.toml``). The sense
+  amplifier's two 78 fF capacitors still carry the full metal 4, about 3 to
+  4 fF each and alike on both sides (pending list), and the ramp, its twin
+  and the preamplifier's bandwidth capacitor need the narrow contact once
+  they are drawn.
+
+Differential sampler array
+  The ten active units of both sides sit in one array of seven by five
+  units, with a ring of dummies and the centre column dummies too. Each Cs
+  pair takes two opposite corners of the inner three rows, and each Ch group
+  takes one unit a row, so every group's centroid is the array's centre and
+  a linear gradient cancels in each ratio and between the two sides. The N
+  side is the mirror image of the P side about the centre column. The
+  corner Cs units must cross the centre to reach their own side's gates, and
+  the first drawing gave XN 0.14 fF more to VSS than XP (0.42%) from the
+  longer crossing track; the track now sits 0.12 um lower and X to VSS
+  matches within 0.001 fF. The extracted X and H of the two sides match
+  within 0.1% in total (45.73 fF on each X and 38.89 and 38.92 fF on HP and
+  HN beside the devices), and the sampler bench reads a ratio mismatch of
+  0.19% on the extracted sampler against 0.18% on its schematic, where it
+  comes from the sense amplifier's input pair loading HP and HN unequally
+  with a step between them (``signoff sim signoff/sampler.toml sampler
+  --corner tt`` with and without ``--schematic``, on 5c1938e).
 
 Pedestal at crossed corners
   At 1.98 V and -40 C the sampler's pedestal at zero input was -1.12 mV with
@@ -213,7 +304,9 @@ Pedestal at crossed corners
   VCMH 0.7 V) and +0.49 mV (ff, 1.62 V, 85 C, VCMH 0.8 V) (``signoff sim
   signoff/crossed/channel.toml sampler --corner
   fast_cold,slow_cold_high,fast_hot_low,tt --samples 0 --at
-  vcmh_level=0.7,0.8``, extracted).
+  vcmh_level=0.7,0.8``, extracted). In revision 2 the rows hold the
+  pedestal of HP - HN, where the two sides' injections cancel as far as the
+  drawing matches.
 
 Wrong top cell
   The first sense amplifier script loaded a cell named sense_amp, and Magic
@@ -256,8 +349,9 @@ and fast devices to hot, high supply and low passives. ``make
 crossed-corners`` runs each block's shortest bench once, without mismatch, at
 eight corners that the specification's ranges allow and those three do not
 cross (``signoff/crossed/channel.toml``, ``runs/crossed_corners.txt``, on
-35fc99c, the sense amplifier rerun on cb21d7e). The drawn blocks are
-extracted and the others are schematics.
+3216638). The drawn blocks are extracted
+and the others are schematics. The sense amplifier's bench there is its own
+configuration's, biased from a 2.5 uA unit.
 
 .. list-table::
    :header-rows: 1
@@ -265,144 +359,142 @@ extracted and the others are schematics.
    * - Corner
      - Step codes (zero)
      - Gain error
-     - Pedestal
      - Ramp start
-     - Offset, resolve
+     - Offset at 0.68 and 0.94 V, resolve
    * - ss, 1.62 V, 85 C, RC high
-     - 72 (33)
-     - 0.54%
-     - -0.13 mV
-     - 0.32 code
-     - +0.01 mV, 1.96 ns
+     - 70 (33)
+     - 0.39%
+     - 0.24 code
+     - +0.02 and -0.75 mV, 3.02 ns
    * - ss, 1.98 V, -40 C, RC high
-     - 72 (29)
-     - 0.32%
-     - -0.63 mV
-     - 0.33 code
-     - -0.04 mV, 1.10 ns
-   * - ff, 1.62 V, 85 C, RC low
-     - 59 (34)
-     - 0.64%
-     - +0.32 mV
-     - 0.35 code
-     - -0.20 mV, 1.78 ns
-   * - ff, 1.98 V, -40 C, RC low
-     - 58 (29)
+     - 72 (33)
      - 0.33%
-     - -0.59 mV
-     - 0.40 code
-     - -0.13 mV, 0.81 ns
+     - 0.03 code
+     - -0.02 and -0.02 mV, 1.10 ns
+   * - ff, 1.62 V, 85 C, RC low
+     - 57 (33)
+     - 0.43%
+     - 0.26 code
+     - -0.18 and -0.50 mV, 2.03 ns
+   * - ff, 1.98 V, -40 C, RC low
+     - 59 (33)
+     - 0.40%
+     - 0.00 code
+     - -0.12 and -0.11 mV, 0.81 ns
    * - ss, 1.62 V, -40 C, RC low
-     - 55 (30)
-     - 0.49%
-     - -0.48 mV
-     - 0.17 code
-     - -0.20 mV, 2.41 ns
+     - 57 (32)
+     - 0.48%
+     - 0.02 code
+     - -0.16 and -0.17 mV, 2.40 ns
    * - ff, 1.98 V, 85 C, RC high
-     - 73 (30)
-     - 0.32%
-     - -0.08 mV
-     - 0.41 code
-     - +0.05 mV, 0.92 ns
-   * - sf, 1.62 V, -40 C, RC high
-     - 69 (30)
-     - 0.34%
-     - -0.48 mV
-     - 0.41 code
-     - -0.01 mV, 1.83 ns
-   * - fs, 1.62 V, -40 C, RC high
-     - 68 (30)
-     - 0.36%
-     - +0.05 mV
+     - 73 (33)
+     - 0.31%
      - 0.07 code
-     - -0.01 mV, 1.68 ns
+     - +0.07 and +0.06 mV, 0.92 ns
+   * - sf, 1.62 V, -40 C, RC high
+     - 70 (33)
+     - 0.34%
+     - 0.06 code
+     - -0.01 and 0.00 mV, 1.84 ns
+   * - fs, 1.62 V, -40 C, RC high
+     - 69 (33)
+     - 0.37%
+     - 0.15 code
+     - -0.01 and 0.00 mV, 1.70 ns
 
 The channel converts at every crossed corner, and every row that binds at
-every corner holds there: step codes 55 to 73 (32 to 128), gain errors 0.32
-to 0.64%, also with VCMI 1% low (at most 2%), input noise 15.2
-to 21.3 nV/rtHz (at most 35), bias start-up at least 1.80 uA and at most
-2.65 us. Two blocks missed a row there:
+every corner holds there: step codes 57 to 73 (32 to 128), gain errors 0.31
+to 0.48%, also with VCMI 1% low (at most 2%), input noise 15.2 to
+21.3 nV/rtHz (at most 35), supply rejection 67.2 to 68.0 dB (at least 60),
+the pedestal of HP - HN within 0.2 uV, and bias start-up at least 1.80 uA
+within at most 2.65 us. The next held difference after a code-0 or code-255
+conversion carries at most 0.005 code of it. Two figures stand out:
 
-- The sampler's pedestal (described above under Drawing) was mended and is
-  kept as the row ``pedestal_crossed``.
-- The ramp starts 0.32 to 0.41 code low at six of the eight corners, against
-  the 0.25 code that the plan budgets at slow_cold only, where it reads 0.17.
-  The ramp bench reads 0.37 at tt and 0.40 at fast_hot as well. The error is
-  the same in every period of a die, so the zero trim removes it, and the
-  zero code's budget carries it. It is listed and not mended. The skew
-  corners point at the PMOS side (0.41 at sf, 0.07 at fs), but the cause is
-  not yet found.
-
-The first run of the sense amplifier at these corners used an offset search
-with the time step allowed to grow to 200 ps, tried for CI time. At ss,
-1.98 V, -40 C the search settled on +1.02 mV, and the resolve test around it
-read no decision (1000 ns). The search is back at 50 ps, and the rerun reads
--0.20 to +0.05 mV and 0.81 to 2.41 ns.
+- The ramp starts 0.26 code off VCMH minus 32 codes at ff, 1.62 V, 85 C,
+  against the 0.25 that the row holds at the locked corners, and 0.24 at ss,
+  1.62 V, 85 C, both hot and at low supply. The error is the same in every
+  period of a die, so the zero trim removes it. It is listed and not
+  mended.
+- At 1.62 V and 85 C the sense amplifier's offset moves between its two
+  crossing levels, by 0.77 mV with ss devices (+0.02 to -0.75 mV) and
+  0.32 mV with ff devices, against at most 0.02 mV at the locked corners. At
+  the top of the range the input pair has the least drain-source voltage,
+  with its cascode gates on VDD. The shift spreads over the code range as a
+  gain term of under one code, and the model takes the offset at both
+  levels. A replica bias of the cascode gates would flatten it, and no row
+  binds at these corners.
 
 CI time
 -------
 
-CI took 36.5 to 40.5 minutes against its 30-minute target on 8 cores (CI runs
-of a9e606e and af6eeb9, and the landing of a1ac9c0). The channel's sign-off
-sets it. Its runs start in the order of the locked rows, so the four gain
-runs start after the step runs, the 20 zero samples and the 50 resolve
-samples, and run on at the end. In the CI run of a9e606e (219 CPU-min) a
-zero sample cost 5.8 CPU-min, a gain run 10.8 and a step run 9, against 1.8
-to 3.2, 3.5 and 4 in the first cut. On a zero bench cut to 21 us (analysis
-time, runs by hand) the schematic changes of the drawing (ramp mirror units
-as separate instances, the split input pairs and the load strips) made tt
-42% slower (182 s against 128 s), the extracted blocks added about 10% at tt
-(a full-length run against the cut one, scaled), and both together made
-slow_cold 65% slower.
+The channel's sign-off sets the CI time. Its runs start in the order of the
+locked rows, so the model's runs start after the step runs, the 20 zero
+samples, the 50 resolve samples and the gain runs, and set the end.
 
 - ngspice cuts trtol from its default of 7 to 1 when a deck holds XSPICE
   bridges (every channel bench does). At trtol 3 (``set xtrtol=3`` in the
-  channel configuration) the step and gain benches at tt, slow_cold and
-  fast_hot read the same codes, held levels within 0.02 mV, power within
-  0.1 uW and gain errors within 0.006% of trtol 1, in 16 to 24% less
-  analysis time (the six runs side by side with each setting, 12 runs on 8
-  cores). At trtol 7 the zero code at slow_cold moved from 30 to 28 (zero
-  bench on a1ac9c0 through ``signoff sim``), and a run by hand at trtol 1
-  with a 1 ns maximum step also read 30.
-- The offset search at 200 ps steps halved the resolve bench's time, and
-  failed at one crossed corner (above), so it was dropped.
-- The tables, the sizing and the project tests now run beside the sign-off,
-  which needs none of them.
-- The reset change and the narrower hold gate did not change the zero
-  bench's time (530 s before and 517 s after, side by side under the CI
-  run's load, at tt).
-- KLU stays. The gear method was slower, and a shared cascode node in the
-  ramp mirror saved nothing.
-- A zero run at slow_cold, by hand and alone on the machine, took 246 s for
-  53,444 time points and 3.6 Newton iterations a point, 71% of it in device
-  evaluation. Its two conversions (after release and the valid one) hold 70%
-  of the points at about 70 a clock, where every decision of the StrongARM
-  and every edge of the comparator clock needs fine steps. The quiet parts
-  still took 25 points a clock, because the bench clock's 1 ns edges made
-  four breakpoints a clock and ngspice cuts its step to a tenth of the gap
-  after each.
-- The bench clock is now a triangle that crosses VDD/2 on breakpoints 10 ns
-  apart, so the step after each is cut to 1 ns. It reaches only the control,
-  through the bridge that switches at VDD/2. The same zero run took 214 s for
-  48,218 points and read the same code (27) and held level (within 2 uV), and
-  the step bench at tt read 64 codes and 107.75 uW as before.
-- A clock made in the digital domain (d_osc, or d_source from a file) cut
-  the reset phase to a third of its points, but the Icarus shim then reported
-  time reversals (eleven in two runs), because ngspice rejected analog steps
-  after the control had taken a clock event. It was dropped.
-- The trim procedure is judged on the model bench's channel run instead of a
-  bench of its own (Model and trim, above), which saves three channel runs.
-- The CI run of ca1500b, with the model and the flow added, took 50.2
-  minutes and 338 CPU-min. A zero sample took 387 to 580 s of analysis time
-  against 214 s alone, so eight runs side by side ran at about 3.6 times the
-  rate of one. The channel's runs held about 340 of the CPU minutes (20 zero
-  samples 158, four gain runs 53, three model runs 49, three step runs 40,
-  50 resolve samples about 35 to 40), so even packed perfectly onto 8 cores they
-  need about 42 minutes. The model runs start after the gain runs in the
-  locked order of the rows and took the last 16 minutes. Meeting 30 minutes
-  on this machine would need about 30% less work in the locked rows'
-  runs, and nothing tried so far gives that without changing what the
-  benches measure.
+  channel configuration) the step and gain benches of revision 1 read the
+  same codes, held levels within 0.02 mV, power within 0.1 uW and gain
+  errors within 0.006% of trtol 1, in 16 to 24% less analysis time. At
+  trtol 7 the zero code at slow_cold moved from 30 to 28 (zero bench on
+  a1ac9c0 through ``signoff sim``).
+- The resolve bench's offset search at 200 ps steps halved its time and
+  settled on a wrong offset at one crossed corner, so it stays at 50 ps.
+  Revision 2's bench reads two crossing levels in 23% less time than
+  revision 1's read one, with shorter runs and the second level's search
+  narrowed around the first's (Both ends of the crossing range).
+- The bench clock is a triangle that crosses VDD/2 on breakpoints 10 ns
+  apart, so the step after each is cut to 1 ns, not to 0.1 ns as after a
+  1 ns edge; the zero run of revision 1 read the same code in 13% less
+  time. A clock made in the digital domain (d_osc, or d_source from a file)
+  made the Icarus shim report time reversals, because ngspice rejected
+  analog steps after the control had taken a clock event, and was dropped.
+- Eight runs side by side progress at about 3.6 times the rate of one on
+  this machine, so a run's time under the CI's load is about twice its
+  time alone.
+- The first CI run of revision 2 (bb27630, a clean clone with an empty
+  HOME, nothing else running) took 32.4 minutes and ended SIGNOFF PASS on
+  all three configurations. The channel's spec check took 1830 s. The zero
+  samples and the resolve samples were done by 1090 s, and the three model
+  runs, started at 1100 s, took 700 s each: 187 s of block decks and then a
+  527 s channel transient of three pairs. The gain run with VCMI low and
+  the ripple run ended with them. In the first 10 minutes the tables, the
+  tests and the two drawn blocks' configurations ran beside the channel's
+  runs, whose zero samples took 330 s there against 205 s later.
+- The model bench now starts its channel transients first and runs its
+  block decks beside them, and the gain test runs as the first pair of a
+  transient of its own, which the trim of revision 2 allows (the first pair
+  after release takes the mode held through reset). The gain bench takes
+  the detector pair and the gain-test pair without a dark pair, which
+  revision 2's differential hold no longer needs: the held difference at
+  zero input is within 0.015 mV over 60 mismatch samples at slow_cold
+  (held_mv in ``runs/zero_mismatch.txt``), which moves the ratio of two
+  steps 0.4% apart by under 1e-6. It reads 0.376% at tt (``signoff sim
+  signoff/channel.toml gain --corner tt`` on e6500a8) against 0.378% with
+  the dark pair (the nominal run of ``make gain-mismatch`` on 850384f).
+  The tables, the tests and the drawn blocks' configurations run at a lower
+  priority, so they fill the cores that the channel leaves idle. The second
+  CI run (e6500a8) took 31.9 minutes: the model runs then took 580 s from
+  1069 s, but the runs of the project's own rows (the ripple run and the
+  gain run with VCMI low) could only start at 1512 s, when a gain run freed
+  its place among the eight, and the ripple run ended last at 1810 s.
+- The channel benches now release reset at 4.01 us instead of 10.01 us. The
+  bench's supply stands from the operating point, which already holds the
+  bias running, and the bias settles within 2.8 us even of a supply ramp
+  (startup bench); the first 10 us of a zero run at slow_cold cost 22 s of
+  its 190 s alone. The sampler bench takes both ratios and the pedestal from
+  one transient, with the differential step coming and going while X and H
+  float, instead of a dark run and a step run (pedestal -0.0001 mV and ratio
+  0.3740 against 0.3742 at tt). The model takes the ramp step and the
+  discharge from two dark periods of the ramp bench's circuit
+  (``benches/model/discharge.sp``) instead of its five. The long single
+  runs of the project's rows (the ripple run and the gain run with VCMI low)
+  are queued before the ramp's three short ones. The third CI run (3216638,
+  a clean clone with an empty HOME, nothing else running) took 24.2 minutes
+  and 9856 CPU-seconds and ended SIGNOFF PASS on all three configurations.
+  The channel's spec check took 1343 s: the zero samples took 192 s each and
+  were done by 753 s, the model runs took 382 to 406 s from 901 s, the
+  ripple run 383 s from 922 s, and the flow, 425 s from 920 s, ended last.
 
 Model and trim
 --------------
@@ -413,12 +505,26 @@ Hold node follows the ramp, in the model
   amplifier's offset from block runs, and read 2 codes off the channel at tt
   and at slow_cold (model bench, extracted sense amplifier and sampler). The
   missing term was the hold node's rise with the ramp during the conversion
-  (Hold node follows the ramp, above). The model now takes it from a short
-  .ac deck as a table of the share of the ramp that H follows, by the level
-  of H and the distance of the ramp below it. A table taken at one level of
-  H still put slow_cold 2 codes high. With the whole table the model reads
-  64, 68 and 58 codes against the channel's 64, 68 and 59 at tt, slow_cold
-  and fast_hot (model bench, runs by hand of the uncommitted model).
+  (Hold node follows the ramp, above). The model then took it from a short
+  .ac deck as a table of the share of the ramp that H followed, by the level
+  of H and the distance of the ramp below it, and a table taken at one level
+  of H still put slow_cold 2 codes high.
+
+Model of revision 2
+  The model of revision 2 steps both hold nodes through the 32-clock
+  discharge and the conversion. Each ramp step lifts HN by the lift share and
+  HP follows HN by the follow share, both read from tables over the level of
+  HP and the distance of HN below it (HP follows HN, above), and the sense
+  amplifier's offset is taken at the crossing level between its two measured
+  levels. The discharge comes from the ramp bench in ramp steps, the held
+  difference from the differential gain, both sides' mean ratio and the
+  pedestal of HP - HN. In the CI run of 3216638 (model bench, extracted
+  sampler and sense amplifier) it reads the transistors' 4.0 mV step exactly
+  at the three corners (65, 69 and 59 codes) and after trim 65, 64.01 and
+  63.96 codes. Its zero-test and step codes are each one below the
+  transistors' (32 against 33 for the zero test at every corner); the
+  common code has not been traced, and the row model_match judges the
+  step, their difference.
 
 Sense amplifier bias in the model's decks
   The share that H follows depends on the input stage's tail current. The
@@ -437,25 +543,31 @@ Trim words
   the 32 to 128 codes of a good part (``tests/test_trim.py``).
 
 Trim judged on the model's run
-  The model bench's channel run converts the zero test, the gain test and a
-  4.0 mV detector step in one transient (``benches/trim.sp``). The trim
-  procedure is applied to those codes in the same run, and the row
-  trimmed_step holds the result within 2 codes of 64. A trim bench of its
-  own gave the same codes (64.0, 64.0 and 65.1 after trim at tt, slow_cold
-  and fast_hot) but would have added three channel runs at the end of the
-  sign-off's queue.
+  The model bench's channel runs convert the zero test and a 4.0 mV detector
+  step in one transient (``benches/trim.sp``) and the gain test as the first
+  pair of another beside it (``benches/trim_gain.sp``). The trim procedure is
+  applied to the codes of the same part and corner, and the row trimmed_step
+  holds the result within 2 codes of 64 (65, 64.01 and 63.96 at tt,
+  slow_cold and fast_hot in the CI run of 3216638). A trim bench of its own
+  would have added three channel runs at the end of the sign-off's queue.
 
-Supply rejection
-  The sampler takes OUTP alone. The preamplifier's loads tie to VDD, so OUTP
-  follows a supply ripple at 40 kHz by 0.90 to 0.91, and the rejection
-  referred to the detector is only 28.4 to 29.0 dB (67.6 dB between the
-  outputs; psrr bench, schematic). A 1 mV ripple locked to the chop reads as
-  up to about 1.2 codes. The same single-ended path carries the bias
-  reference's noise: at tt OUTP alone has 1.41 uV/rtHz at 40 kHz, of which
-  the difference between the outputs is 0.46, and 0.60 remains with a
-  noiseless VBN (model bench's preamplifier sweep). The sampled noise is
-  therefore 0.66 code rms (model), not the half code of the plan. A filter on
-  VBN, or a sampler on both outputs, would reduce both.
+Supply rejection and sampled noise of one output
+  The sampler of revision 1 took OUTP alone. The preamplifier's loads tie to
+  VDD, so OUTP followed a supply ripple at 40 kHz by 0.90 to 0.91, and the
+  rejection referred to the detector was only 28.4 to 29.0 dB (67.6 dB
+  between the outputs; ``make psrr`` on b14bd7e, schematic). The same
+  single-ended path carried the bias reference's noise, so the sampled noise
+  was 0.66 code rms (``make noise-histogram`` on 3ff0ce4, model), not the
+  half code of the plan. Revision 2 samples both outputs. The psrr bench now
+  takes HP - HN with X floating behind the closed hold gates and reads
+  67.63 to 67.64 dB at the three corners (CI run of 3216638, schematic
+  preamplifier and input network, extracted sampler), and the row psrr_db
+  holds at least 60 dB at every corner.
+  ``make noise-histogram`` on 3216638 (``runs/noise_histogram.txt``, model)
+  now gives 346 uV rms of sampled noise on the held difference at tt, 0.30
+  code, of which the preamplifier's differential noise is 308 uV and the
+  sense amplifier's input stage 141 uV, and 0.44 code rms over 100,000
+  periods with the code's quantisation.
 
 Control through the flow
 ------------------------
@@ -477,36 +589,36 @@ Synthesis clock target
   The flow passes the SDC period (40, in ns) to ABC, which reads picoseconds.
   ABC_CLOCK_PERIOD_IN_PS is set to 40000.
 
-Known limits of the first cut
------------------------------
+Known limits
+------------
 
 - The bias draws 7.5 uA against the 5 uA of the power budget. A low-density
   core with an output branch into the unit held the preamplifier gain flattest
-  over the corners (noise bench, schematic). Channel power is still 107.7 uW
-  at tt (CI run of af7275f, step bench, extracted sense amplifier and
-  sampler).
-- The drawn sense amplifier takes 17.1 uA at 25 MHz and tt from a 2.5 uA unit,
-  against about 12 uA in the budget (block resolve bench in the CI run of
-  a9e606e, extracted).
-- In the CI run of a9e606e ngspice noted that the zero bench's operating point
-  converged only through its transient fallback in some mismatch samples. The
-  bench holds reset for 10 us after it, and every sample gave a zero code.
-- In 10 mismatch samples at tt the preamplifier's single-ended gain ranged from
-  23.2 to 26.1, sigma 3.7% (noise bench run by hand, schematic). It comes
-  mostly from the single reference unit of the bias and the core's threshold
-  mismatch, and the gain trim removes it. No row holds it.
-- The sampler bench's transfer ratio reads a little low for the channel: at
-  slow_cold the channel's held step over its OUTP step is 0.7772 against the
-  bench's 0.7720. The bench never closes its clamp, and closing it at count
-  312 pulls H down by 0.33% of X's swing through the open hold gate, which
-  partly offsets the difference (model bench's runs by hand). The model takes
-  the bench's ratio.
-- The step bench's lsb_mv comes from the first valid conversion after reset
-  and reads 0.4 to 0.5% above later conversions and the ramp bench (1.2582
-  against 1.2529 mV at tt). The model takes the ramp bench's figure.
-- The ramp starts 0.37 code off at tt and 0.40 at fast_hot, against 0.17 at
-  slow_cold where the plan sets 0.25 (ramp bench, schematic), and 0.07 to
-  0.41 code off at the crossed corners (above). The cause is not found.
-- CI still takes longer than its 30-minute target: 50.2 min on ca1500b
-  (338 CPU-min), with every row met and all three configurations SIGNOFF
-  PASS. The causes and what was tried are under CI time above.
+  over the corners (noise bench, schematic). The channel draws 107.66 uW
+  from VDD at tt against the 220 uW limit (step bench in the CI run of
+  3216638), within the architecture's 110 to 125 uW.
+- The drawn sense amplifier takes 12.3 to 13.6 uA at 25 MHz and slow_cold
+  from the channel's bias over 50 mismatch samples, against about 12 uA in
+  the budget (resolve bench at slow_cold, 50 samples, on 5c1938e). Its own
+  configuration still biases it from a 2.5 uA unit, so its offset row runs
+  at more tail current than the channel gives.
+- Over 10 mismatch samples at tt the preamplifier's differential gain ranges
+  from 46.4 to 52.1, sigma 3.7% (``signoff sim signoff/channel.toml noise
+  --corner tt --samples 10`` on 5c1938e, schematic). It comes mostly from the
+  bias reference's single unit and the core's threshold mismatch, and the
+  gain trim removes it. The preamp_gain row holds the nominal gain only.
+- The sampler bench reads the two sides' ratio from a 20 mV differential step
+  on Thevenin sources through copies of the second stage's load resistor,
+  not through the preamplifier itself. The model's held difference for
+  4.0 mV is 0.38 to 0.39% below the channel's at the three corners (74.97
+  against 75.26 mV at tt; model bench in the CI run of 3216638), which moves
+  the 4.0 mV code by about a quarter of a code.
+- The resolve benches drive the sense amplifier from two plain 3 pF nodes. In
+  the channel each hold capacitor sits in series with the floating C_R or
+  C_T, so each input sees nearer 2.3 pF and the kickback is about a third
+  larger, still well under a millivolt.
+- The ramp's discharge is 31.82 to 31.95 steps, and the converted difference
+  starts 31.4 of its own codes below the held one (Ramp start with the twin).
+- The CI run takes 24.2 minutes alone on eight cores (third CI run, CI
+  time). Beside other simulations it takes about four times as long, and
+  the channel's zero samples and model runs set its length.

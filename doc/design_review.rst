@@ -248,7 +248,7 @@ was changed.
        model (4.4%), from the generator's metal 4 over the top plate. The
        sampler's units are drawn with the generator's narrow top contact,
        which leaves 3.3 fF a unit (design notes, MIM plate capacitance).
-     - the lone-unit extraction recorded in the design notes
+     - ``make mim-unit``, recorded in the design notes
    * - 21
      - Ramp bench with an ideal 170 fF in place of the sense amplifier.
      - minor

@@ -3,28 +3,31 @@
 nahfeld-readout is the column read channel of a room-temperature terahertz line camera on SKY130
 (1.62 to 1.98 V, -40 to 85 C). It digitises the DC response of an antenna-coupled cold-FET
 detector, whose source is chopped at 40 kHz, into one 8-bit code per 25 us modulation period.
-A two-stage resistively loaded preamplifier raises the detector step, a correlated double
-sampler locked to the chop stores the source-off level and holds the difference, and a
-single-slope ramp with a StrongARM sense amplifier converts the held sample during the next
-half period. The control logic is SystemVerilog and runs inside the transistor benches through
+A two-stage resistively loaded preamplifier raises the detector step, a differential
+correlated double sampler locked to the chop stores the source-off level of both outputs and
+holds the difference, and a single-slope ramp with a StrongARM sense amplifier converts the
+held difference during the next half period. The ramp reaches the negative hold node through
+the bottom plate of its hold capacitor, and the positive hold capacitor sits on a twin of the
+ramp capacitor that never ramps. The control logic is SystemVerilog and runs inside the transistor benches through
 ngspice's d_cosim.
 
 ```
-           VCMI   TEST_IN                              VCMH                  VCMH  IBIAS
-             |      |                                   |                      |     |
- detector  +-v------v--+   IN/INN  +---------+  OUTP  +-v-------+   H    +-----v-----v-+
- 10 kOhm ->| input_mux |---------->| preamp  |------->| sampler |------->|             |
-           | 1:100 div |           | 2 pairs | OUTN   | Cs  Ch  |        | sense_amp   |--> COMP
-           +-----------+           | 34 dB   |---+    +---------+  RAMP  | input stage |
-                 ^                 +----^----+   +--> dummy sampler +--->| StrongARM   |
-                 |                      | VBN                       |    | SR latch    |
-                 |                 +----+----+                 +----+--+ +------^------+
-                 |                 |  bias   |---------------->| ramp  |        |
-                 |                 | const-gm|   VBN           | C_R   |        |
-                 |                 +---------+                 +---^---+        |
-                 |  zero, sel           clamp, hold                | rst dn run | clk
-           +-----+------------------------+------------------------+------------+--+
-           |                          drivers (complementary)                      |
+           VCMI   TEST_IN                             VCMH                    IBIAS
+             |      |                                  |                        |
+ detector  +-v------v--+  IN/INN  +---------+  OUTP  +--v------+   HP   +-----------+
+ 10 kOhm ->| input_mux |--------->| preamp  |------->| sampler |------->| sense_amp |--> COMP
+           | 1:100 div |          | 2 pairs |  OUTN  | Cs Ch   |   HN   | input     |
+           +-----------+          | 34 dB   |------->| 2 sides |------->| stage,    |
+                 ^                +----^----+        +--^---^--+        | StrongARM,|
+                 |                     | VBN       CHP  |   | CHN       | SR latch  |
+                 |                +----+----+    +------+---+------+    +-----^-----+
+                 |                |  bias   |    | ramp: C_R, twin |          |
+                 |                | const-gm|    | C_T, source,    |<- VCMH   |
+                 |                +---------+    | sink, resets    |          |
+                 |                                +--------^--------+          |
+                 |  zero, sel          clamp, hold         | rst dn run        | clk
+           +-----+-----------------------+-----------------+------------------+--+
+           |                          drivers (complementary)                     |
            +------------------------------------^---------------------------------+
                                                 |  phases, 25 MHz
                                       +---------+---------+
@@ -35,47 +38,52 @@ ngspice's d_cosim.
 
 ## Results
 
-The sense amplifier and the sampler are drawn (`layout/`), DRC and LVS clean, and every bench
-that contains them simulates the netlists that signoff extracts from their layouts (capacitance
-only). The other blocks are still schematics. The control acts through d_cosim. Figures come from
-the CI run of `.ci/run` on a clean clone of commit ca1500b, where all three configurations ended
-SIGNOFF PASS and the pending list was empty, except where the table names another run. That run
-took 50.2 minutes (338 CPU-min), longer than the 30 minutes planned for CI (design notes, CI
-time). The datasheet is `doc/datasheet.rst`.
+The sense amplifier and the sampler (both sides) are drawn (`layout/`), DRC and LVS clean, and
+every bench that contains them simulates the netlists that signoff extracts from their layouts
+(capacitance only). The other blocks are still schematics. The control acts through d_cosim.
+Figures come from the CI run of `.ci/run` on a clean clone of commit 3216638 with an empty HOME
+and nothing else running, where all three configurations ended SIGNOFF PASS, except where the
+table names another run. That run took 24.2 minutes (164 CPU-minutes on 8 cores). The pending
+list holds one project row, the sense amplifier's MIM top metal (design notes, MIM plate
+capacitance). The datasheet is `doc/datasheet.rst`.
 
 | Figure | Limit | Result | Run | Netlist |
 |---|---|---|---|---|
-| 4.0 mV step, typical | 58 to 70 codes | 64 | CI, step bench at tt | extracted sense amplifier and sampler |
-| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 68 (slow_cold) | CI, step bench | extracted sense amplifier and sampler |
-| 4.0 mV step, eight crossed corners | 32 to 128 codes | 55 to 73 | `make crossed-corners` on 35fc99c, `runs/crossed_corners.txt` | extracted sense amplifier and sampler |
-| Channel power, tt, bench bias excluded | at most 220 uW | 107.75 uW | CI, step bench at tt | extracted sense amplifier and sampler |
-| Input-referred noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.2 to 21.3 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic |
-| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.4 | CI, noise bench | schematic |
-| Preamplifier gain to OUTP, -40 to 85 C | 23.75 to 26.25 | 24.21 to 25.74 | CI, noise bench | schematic |
-| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 26 to 34 | CI, zero bench | extracted sense amplifier and sampler |
-| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 26 to 34, mean 29.7, sigma 1.94 | `make zero-mismatch` on af7275f, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler |
-| Sense amplifier resolves 1 mV beyond its offset, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.62 ns | CI, resolve bench | extracted sense amplifier |
-| Gain test against detector gain | at most 2% | 0.38 to 0.41% | CI, gain bench | extracted sense amplifier and sampler |
-| Gain test, eight crossed corners | at most 2% | 0.32 to 0.64% | `make crossed-corners` on 35fc99c | extracted sense amplifier and sampler |
-| Gain test over 20 mismatch samples, tt | at most 2% | 0.16 to 0.65% | `make gain-mismatch` on e7341a7, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler |
-| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.39% | CI, gain bench | extracted sense amplifier and sampler |
-| Model's 4.0 mV code against the transistors | at most 2 codes | 0 (tt, slow_cold) and 1 (fast_hot) | CI, model bench | model; extracted sense amplifier and sampler |
-| 4.0 mV step after trim | 62 to 66 codes | 64.0 (tt, slow_cold) to 65.1 (fast_hot) | CI, model bench | extracted sense amplifier and sampler |
-| Sampled noise and NEP, tt | none | 0.66 code rms, 43.2 uV rms at the detector; NEP 18.4 pW/rtHz at 40 kHz | `make noise-histogram` on 3ff0ce4, `runs/noise_histogram.txt` | model (estimate from .noise) |
-| Supply rejection at 40 kHz, to OUTP | none | 28.4 to 29.0 dB | `make psrr` on b14bd7e, `runs/psrr.txt` | schematic |
+| 4.0 mV step, typical | 58 to 70 codes | 65 | CI, step bench at tt | extracted sense amplifier and sampler, other blocks schematic |
+| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 69 (slow_cold) | CI, step bench | extracted sense amplifier and sampler, other blocks schematic |
+| 4.0 mV step, eight crossed corners | 32 to 128 codes | 57 (ss, 1.62 V, -40 C, RC low; ff, 1.62 V, 85 C, RC low) to 73 (ff, 1.98 V, 85 C, RC high) | `make crossed-corners` on 3216638, `runs/crossed_corners.txt` | extracted sense amplifier and sampler, other blocks schematic |
+| Channel power from VDD, tt, bench bias excluded | at most 220 uW | 107.66 uW | CI, step bench at tt | extracted sense amplifier and sampler, other blocks schematic |
+| Input-referred noise at 40 kHz on the sampled difference, -40 to 85 C, worse of the sampler's two static phases | at most 35 nV/rtHz | 15.15 to 21.33 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic preamplifier and input network, extracted sampler |
+| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.36 | CI, noise bench | the same |
+| Preamplifier differential gain with the sampler's load, -40 to 85 C | 47.5 to 52.5 | 48.39 to 51.47 | CI, noise bench (.ac) | the same |
+| Supply rejection at 40 kHz on HP - HN, referred to the detector | at least 60 dB | 67.63 to 67.64 dB | CI, psrr bench (.ac) | the same |
+| Code shift from a 10 mV, 40 kHz ripple on VCMH, tt | at most 1 code | 0.005 code (same code) | CI, ripple bench | extracted sense amplifier and sampler, other blocks schematic |
+| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 30 to 36 | CI, zero bench | extracted sense amplifier and sampler, other blocks schematic |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 29 to 36, mean 32.68, sigma 1.71; the mean 9.74 sigma above 16 and 8.95 sigma below 48 | `make zero-mismatch` on 3216638, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler, other blocks schematic |
+| Sense amplifier resolves 1 mV beyond its offset, worse of the two crossing levels, slow_cold, 50 samples | at most 10 ns | 2.27 to 2.61 ns | CI, resolve bench | extracted sense amplifier |
+| Gain test against detector gain | at most 2% | 0.376 to 0.397% | CI, gain bench | extracted sense amplifier and sampler, other blocks schematic |
+| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.376% | CI, gain bench | extracted sense amplifier and sampler, other blocks schematic |
+| Gain test, eight crossed corners | at most 2% | 0.31 to 0.48%, and the same with VCMI 1% low | `make crossed-corners` on 3216638 | extracted sense amplifier and sampler, other blocks schematic |
+| Gain test over 20 mismatch samples, tt | at most 2% | 0.14 to 0.64%, sigma 0.14% | `make gain-mismatch` on 3216638, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler, other blocks schematic |
+| Model's 4.0 mV code against the transistors | at most 2 codes | 0 at all three corners | CI, model bench | model; extracted sense amplifier and sampler, other blocks schematic |
+| 4.0 mV step after trim | 62 to 66 codes | 63.96 (fast_hot) to 65 (tt) | CI, model bench | extracted sense amplifier and sampler, other blocks schematic |
+| Sampled noise and NEP, tt | none | 0.30 code rms without quantisation (346 uV on HP - HN, 18.5 uV at the detector), 0.44 code rms of the dark code; NEP 18.4 pW/rtHz at 40 kHz | `make noise-histogram` on 3216638, `runs/noise_histogram.txt` | model (estimate from .noise) |
+| Ramp start against VCMH minus 32 codes, after code-0 and code-255 conversions, every corner | at most 0.25 code | 0.038 (tt) to 0.082 (fast_hot) | CI, ramp bench | schematic ramp, extracted sampler and sense amplifier |
+| Ramp start, eight crossed corners | none (the row binds the three locked corners) | 0.00 to 0.26 code (ff, 1.62 V, 85 C), the same in every period and removed by the zero trim (design notes, Crossed corners) | `make crossed-corners` on 3216638 | schematic ramp, extracted sampler and sense amplifier |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
-| Ramp start against VCMH minus 32 codes, slow_cold, after a whole conversion | at most 0.25 code | 0.17 | CI, ramp bench | schematic |
 | Logic bench failures and unknowns, against the model's vectors | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
-| Control through the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 9.39 ns, hold 0.15 ns, 0 violations | CI, flow bench | routed sky130hd |
-| Sense amplifier offset without mismatch, every corner | -0.5 to +0.5 mV | -0.20 (fast_hot) to -0.02 mV | CI, sense_amp configuration, block resolve bench | extracted sense amplifier |
-| Sampler pedestal at zero input, every corner | -1 to +1 mV | -0.39 (slow_cold) to -0.10 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
-| Sampler pedestal at 1.62 and 1.98 V, -40 and 85 C, every corner | -1 to +1 mV | -0.67 (tt, 1.98 V, -40 C) to +0.32 mV | CI, sampler configuration, sampler bench | extracted sampler and sense amplifier |
+| Control through the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 9.21 ns, hold 0.10 ns, 0 violations | CI, flow bench | routed sky130hd |
+| Sense amplifier offset without mismatch, both crossing levels, every corner | -0.5 to +0.5 mV | -0.17 (fast_hot) to -0.02 mV | CI, sense_amp configuration | extracted sense amplifier |
+| Sampler pedestal of HP - HN at zero input, every corner | -1 to +1 mV | -0.0001 mV | CI, sampler configuration | extracted sampler and sense amplifier |
+| The same pedestal at 1.62 and 1.98 V, -40 and 85 C, every corner | -1 to +1 mV | -0.0002 to -0.00002 mV | CI, sampler configuration | extracted sampler and sense amplifier |
+| Ratio mismatch of the two sides, the same runs | none | -0.24 to +0.35% | CI, sampler configuration | extracted sampler and sense amplifier |
+| Capacitance between a MIM unit's plates beyond the kit's model | none | 3.29 fF (0.33%) with the narrow top contact, 43.93 fF with the full one | `make mim-unit` on 333cdff | extracted lone unit |
 | DRC and LVS, sense amplifier and sampler | zero errors, match | clean, match | CI, both block configurations | layout |
 | Planted faults (start-up gate, preamplifier degeneration, counting after the crossing, crossed pair gate) | caught | all four caught | CI, channel and sense_amp configurations | schematic, RTL and layout |
 
-The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 132.4 um by
-119.5 um (sampler, 15809 um2).
+The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 179.0 um by
+137.3 um (sampler with both sides, 24578 um2).
 
 ![sense amplifier](doc/sense_amp_layout.png) ![sampler](doc/sampler_layout.png)
 
@@ -96,7 +104,7 @@ The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 132.
 ## Use
 
 ```
-make          # builds the control and runs the channel at typical, printing its results
+make          # builds the control and the drawn blocks, and runs the channel at typical, printing its results
 make test     # the CI run: installs, builds, tests and runs the sign-off (.ci/run)
 ```
 
@@ -106,14 +114,14 @@ Other targets:
 |---|---|
 | `make tables` | sweeps the kit's devices into `build/tables/` (gm/ID tables for pygmid, inverter and transmission-gate delay tables), one ngspice a table in parallel |
 | `make sizing` | prints every block's sizes from those tables |
-| `make layout` | draws the sense amplifier and the sampler into `build/layout/` |
+| `make layout` | draws the sense amplifier and the sampler (both sides) into `build/layout/` |
 | `make layout-plots` | redraws `doc/sense_amp_layout.png` and `doc/sampler_layout.png` from the GDS (needs `$PYTHON_EXE` with klayout) |
 | `make logic` | runs the logic bench |
 | `make gain-mismatch` | gain bench over 20 fixed-seed mismatch samples at tt, recorded in `runs/gain_mismatch.txt` |
 | `make zero-mismatch` | zero bench over 60 fixed-seed mismatch samples at slow_cold on the drawn blocks, with least, greatest, mean, sigma and margins, recorded in `runs/zero_mismatch.txt` |
+| `make mim-unit` | draws a lone MIM unit with the generator's narrow and full top contacts (`layout/mim_unit.tcl`), extracts both and prints the capacitance between their plates against the kit's model (`signoff/mim_unit/`, not run by CI) |
 | `make flow` | takes the control through the stock OpenROAD flow on sky130hd and prints its worst setup and hold slack and its violations |
 | `make noise-histogram` | model bench at tt, then a long record of codes with the sampled noise drawn from its figures, recorded in `runs/noise_histogram.txt` with `doc/noise_histogram.png` |
-| `make psrr` | supply rejection of the preamplifier and input network at 40 kHz at the three corners, recorded in `runs/psrr.txt` |
 | `make datasheet-plots` | noise and model benches at the three corners, then `doc/input_noise.png` and `doc/codes_vs_step.png` |
 | `make crossed-corners` | each block's shortest bench once at eight corners that cross process, supply, temperature and the passives (`signoff/crossed/channel.toml`), recorded in `runs/crossed_corners.txt` |
 
@@ -126,7 +134,7 @@ Other targets:
 | `benches/` | ngspice decks named as the figures they print, and the logic bench |
 | `sizing/` | table sweeps and one sizing script a block |
 | `layout/` | one Magic script a drawn block, and the script that draws their pictures |
-| `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, the pending list, and the crossed corners (`signoff/crossed/`, run by `make crossed-corners`, not by CI) |
+| `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, the pending list, the crossed corners (`signoff/crossed/`, run by `make crossed-corners`, not by CI) and the lone MIM unit (`signoff/mim_unit/`, run by `make mim-unit`, not by CI) |
 | `model/` | the model of the channel's codes and noise, with parameters from block runs |
 | `trim/` | the production trim procedure: trim words from the zero-test and gain-test codes |
 | `flow/` | the control through the stock OpenROAD flow: configuration, constraints and the report reader |
