@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/channel.toml
 BLOCKS = bias input_mux preamp sampler ramp sense_amp drivers
 
-.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners noise-histogram datasheet-plots mim-unit clean
+.PHONY: all typical tables sizing layout layout-plots flow test gain-mismatch zero-mismatch crossed-corners noise-histogram datasheet-plots full-scale mim-unit clean
 
 all: typical
 
@@ -27,15 +27,22 @@ sizing: tables
 # LAYOUT
 # Each block's Magic script runs in its own folder under build/layout and writes build/layout/CELL.gds.
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = sense_amp sampler
+LAYOUT_CELLS = sense_amp sampler preamp ramp input_mux
+# The channel's benches take these blocks' extracted netlists with each transistor's fingers joined
+# into one device, as the schematic draws them; Magic's own netlist holds over a thousand fingers.
+MERGED_CELLS = preamp input_mux
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(MERGED_CELLS:%=build/extracted/%.merged.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	rm -rf build/layout/$*.work && mkdir -p build/layout/$*.work
 	cd build/layout/$*.work && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl </dev/null >../$*.log 2>&1 \
 	    || { tail -20 ../$*.log; exit 1; }
 	test -s build/layout/$*.gds
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $* >build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # committed pictures of the drawn blocks, from the GDS
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -111,6 +118,23 @@ datasheet-plots: rtl layout
 	mkdir -p build/signoff
 	$(VENV_PATH) $(SIGNOFF) sim $(CONFIG) noise model --corner tt,slow_cold,fast_hot --out $(DATASHEET_RUN) >$(DATASHEET_RUN).log
 	$(PYTHON) doc/plots.py $(DATASHEET_RUN)/spec doc
+
+# the channel against the model near code 220 at the three corners: the step bench with the
+# detector's responsivity raised to 2940 V/W (11.76 mV), beside the model bench's figures, which the
+# target makes unless FULL_SCALE_MODEL names the spec folder of an earlier model run at the three corners
+FULL_SCALE_RUN = build/signoff/full-scale
+FULL_SCALE_MODEL ?=
+
+full-scale: rtl layout
+	mkdir -p runs build/signoff
+	$(RECORD_HEAD) >runs/full_scale.txt
+	$(SIGNOFF) sim $(CONFIG) step --corner tt,slow_cold,fast_hot --at rv=2940 --out $(FULL_SCALE_RUN)-step \
+	    | $(DROP_BRIDGES) | tee -a runs/full_scale.txt
+	if [ -z "$(FULL_SCALE_MODEL)" ]; then $(VENV_PATH) $(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot \
+	    --out $(FULL_SCALE_RUN)-model | $(DROP_BRIDGES) >$(FULL_SCALE_RUN)-model.log; fi
+	echo "model figures: $(or $(FULL_SCALE_MODEL),$(FULL_SCALE_RUN)-model/spec)" | tee -a runs/full_scale.txt
+	$(VENV_PATH) $(PYTHON) benches/model/full_scale.py $(FULL_SCALE_RUN)-step/spec \
+	    $(or $(FULL_SCALE_MODEL),$(FULL_SCALE_RUN)-model/spec) | tee -a runs/full_scale.txt
 
 test:
 	.ci/run

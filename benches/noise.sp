@@ -1,6 +1,6 @@
 preamplifier noise at 40 kHz on the difference that the sampler takes, referred to the detector source
 
-.param clamp_on=0
+.param clamp_on=0 step=4m
 
 * SUPPLY AND BIAS
 vsup VDD 0 {vdd}
@@ -8,8 +8,8 @@ xbias VDD 0 VBN bias
 
 * DETECTOR
 * Thevenin source with a silent 10 kOhm, because the channel's figure leaves out the detector's own noise.
-* The transient steps it by 4 mV at 2 us.
-vdet source VCMI dc 0 ac 1 pwl(0 0 2u 0 2.01u 4m)
+* The transient steps it at 2 us, by 4.0 mV and then by 12.0 mV.
+vdet source VCMI dc 0 ac 1 pwl(0 0 2u 0 2.01u {step})
 rdet source IN 10k noisy=0
 
 * REFERENCES
@@ -72,7 +72,8 @@ end
 print floating_nv input_nv
 
 * STEP RESPONSE
-* settling to 0.1% of the 4 mV step, and its shortfall against the small-signal gain
+* settling to 0.1% of the 4.0 mV step, and the shortfall of the 4.0 and 12.0 mV steps against the
+* small-signal gain
 tran 10n 25u 0 10n
 let output = v(OUTP) - v(OUTN)
 let last = length(output) - 1
@@ -81,8 +82,15 @@ let after = output[last]
 let error = abs((output - after) / (after - before))
 meas tran settled_s when error=0.001 cross=last
 let settle_us = (settled_s - 2u) * 1e6
-let compression_pct = 100 * (1 - (after - before) / (4m * gain_diff))
-print settle_us compression_pct
+let compression_4mv_pct = 100 * (1 - (after - before) / (4m * gain_diff))
+print settle_us compression_4mv_pct
+alterparam step = 12m
+reset
+tran 10n 25u 0 10n
+let output = v(OUTP) - v(OUTN)
+let last = length(output) - 1
+let compression_12mv_pct = 100 * (1 - (output[last] - output[0]) / (12m * gain_diff))
+print compression_12mv_pct
 
 * SPECTRUM
 * input-referred density from 1 kHz to 10 MHz with X floating, written beside the run for the datasheet's plot

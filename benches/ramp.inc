@@ -31,8 +31,8 @@ vstep step 0 pwl(0 0 {670*tclk} 0 {670*tclk+1u} {low_mv/2000} {957*tclk} {low_mv
 + {1920*tclk} 0 {1920*tclk+1u} {high_mv/2000} {2207*tclk} {high_mv/2000} {2207*tclk+1u} 0)
 bp outp_src 0 v={in_level}+v(step)
 bn outn_src 0 v={in_level}-v(step)
-xroutp outp_src outp 0 sky130_fd_pr__res_high_po w=2.85 l=778.21
-xroutn outn_src outn 0 sky130_fd_pr__res_high_po w=2.85 l=778.21
+xroutp outp_src outp 0 sky130_fd_pr__res_high_po w=2.85 l=649.81
+xroutn outn_src outn 0 sky130_fd_pr__res_high_po w=2.85 l=649.81
 
 * BLOCKS AS IN THE CHANNEL
 xsmp vdd 0 vcmh outp outn hp hn twin ramp clamp_t clamp_b hold_t hold_b sampler

@@ -1,5 +1,9 @@
 ramp start and the held difference after code-0 and code-255 conversions, against the first conversion after release
 
+* The ramp's own configuration has no cells for the bias and the drivers, which are not drawn yet,
+* so their schematics come from here; where they are cells, the sign-off drops these copies.
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/drivers.spice
 .include ramp.inc
 * The second pair holds about 32 codes below the zero level (code 0) and the fourth about 222 above
 * it (code 255); the first, third and fifth pairs are dark.

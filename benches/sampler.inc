@@ -26,8 +26,8 @@ xdrv VDD 0 clamp_in hold_in rst_in 0 0 0 0 0
 vstep step_src 0 pwl(0 0 {105*tclk} 0 {105*tclk+1u} {step} {205*tclk} {step} {205*tclk+1u} 0)
 bp outp_src 0 v={in_level}+v(step_src)/2
 bn outn_src 0 v={in_level}-v(step_src)/2
-xroutp outp_src OUTP 0 sky130_fd_pr__res_high_po w=2.85 l=778.21
-xroutn outn_src OUTN 0 sky130_fd_pr__res_high_po w=2.85 l=778.21
+xroutp outp_src OUTP 0 sky130_fd_pr__res_high_po w=2.85 l=649.81
+xroutn outn_src OUTN 0 sky130_fd_pr__res_high_po w=2.85 l=649.81
 
 * DEVICE UNDER TEST
 xdut VDD 0 VCMH OUTP OUTN HP HN TWIN RAMP clamp_t clamp_b hold_t hold_b sampler

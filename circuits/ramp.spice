@@ -73,10 +73,4 @@ xtrstn TWIN RST VCMH VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 
 xtrstp TWIN RST_B VCMH VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xct1 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
 xct2 TWIN VSS sky130_fd_pr__cap_mim_m3_1 w=47.49 l=47.49
-
-* WIRING
-cw_ramp RAMP VSS 20f
-cw_twin TWIN VSS 20f
-cw_out out VSS 3f
-cw_mg mg VSS 5f
 .ends ramp

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-CONFIGURATIONS = ["channel", "sampler", "sense_amp"]
+CONFIGURATIONS = ["channel", "preamp", "input_mux", "ramp", "sampler", "sense_amp"]
 
 
 def rows_of(root, path):

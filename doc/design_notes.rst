@@ -175,6 +175,32 @@ Second-stage tail noise
   second stage now has one shared tail with half the degeneration on each
   side, so the tail's noise is common-mode.
 
+Compression at full scale
+  Full scale is 13.9 mV at the detector, and each preamplifier output then
+  swings about 350 mV. The landed second stage ran its loads' drop of
+  0.87 V at tt from its whole half tail, so its outputs sat only 0.30 V
+  above the pair's sources at 85 C in every process corner (0.49 V at
+  -40 C), and the falling output took the pair out of saturation. A 12.0 mV
+  step fell short of the small-signal gain by 2.26% (ss, -40 C) to 22.81%
+  (ff, 85 C), and by 0.19 to 0.56% at 4.0 mV (noise bench transient on
+  469b65c's preamplifier, schematic, every corner and temperature). The
+  two-point trim and the 4.0 mV rows cannot see it. Even with headroom,
+  a degeneration of gm Rs/2 = 3 left the pair itself about 1.5% short at
+  -40 C.
+
+  The second stage now has twelve tail units instead of eight, a pair three
+  times as wide, gm Rs/2 = 4.2, and a PMOS bleed that takes 5.9 uA of each
+  15 uA half tail past its load. The load's drop is 0.65 V at tt, so the
+  outputs sit 0.60 V above the sources at 85 C, while the load still sees
+  the pair's whole current change, which is now a third of the half tail
+  at full scale. The wider pair keeps its sources high enough for the tail
+  at ss, 1.62 V, 85 C. The channel draws about 15 uA more. The 12.0 mV
+  compression is 0.87 to 1.56% (noise bench, schematic, every corner and
+  temperature), with the first stage's share 0.3 to 0.7% of it. The
+  differential gain and the noise stay within their rows, and the 3 dB
+  bandwidth is 235 to 411 kHz (256 to 452 kHz before). The row
+  preamp_compression holds the compression within 2%.
+
 Table reading in the bias sizing
   Linear interpolation of the drain current between table points put one
   core device 18% above its current in an operating point of the schematic. The sizing now interpolates
@@ -224,9 +250,47 @@ Cross-coupled pair offset
 Drawing
 -------
 
-The sense amplifier and the sampler are drawn by one Magic script each, with
-the kit's device generators, and their benches run on the netlists that
-signoff extracts from them (capacitance only).
+The sense amplifier, the sampler, the preamplifier, the ramp with its twin
+and the input network are drawn by one Magic script each, with the kit's
+device generators, and their benches run on the netlists that signoff
+extracts from them (capacitance only). The bias and the drivers are still
+schematics.
+
+Divider matching
+  The input network's row holds the gain test's divider within 0.2% of 1/100
+  over 20 mismatch samples, switch included. With the 2.85 um by 7.52 um
+  unit of 1 kOhm the worst samples were -0.42% at tt, -0.45% at slow_cold
+  and -0.42% at fast_hot (``signoff sim`` of the input network's
+  configuration on the schematic, 20 samples a corner), and 22 of the 60
+  were outside. The 16 units of R_bot carry most of the ratio's variance,
+  and the 13 um test gate in series with R_top added -0.08 to -0.11%. Every
+  unit is now 10 um by 29.57 um, still 1 kOhm, which takes the ratio's sigma
+  from 0.16% to 0.04% (sizing script, from the kit's mismatch figures), and
+  the test gate is 72 um, 24 Ohm at slow_cold. The worst extracted samples
+  are now -0.08% (input_mux configuration).
+
+Extracted transistors by the finger
+  Magic writes each gate finger as a device of its own, so the extracted
+  input network held 1002 transistors (its three transmission gates in 1 um
+  fingers) and the preamplifier 272, against a handful in the schematics.
+  A step run at tt took more than twice as long as on the schematics and had
+  not ended after 15 CPU-minutes. ``layout/merge_fingers.py`` joins the
+  fingers of each drawn transistor, those with the same model, gate, bulk,
+  width and length between the same two nets, into one device with nf
+  fingers, as the schematic writes it, and adds up each side's junction area
+  and perimeter on its own net. The channel's benches take these netlists for
+  the two blocks (``extracted`` in the channel configuration, made by
+  ``make layout``); signoff's LVS matches them to the schematics. The noise
+  bench reads 18.3108 nV/rtHz and a gain of 50.003 at tt on them, as on
+  Magic's own netlists (preamplifier configuration), and the step run took
+  7.0 minutes beside five other runs.
+
+Large MIM plates
+  The kit's generator draws a cap_mim_m3_1 of at most 30 um a side unless
+  told otherwise. The ramp's four units of 47.49 um are drawn with its limit
+  raised, and pass the kit's KLayout deck and Magic's rules. The
+  preamplifier's 46.62 um bandwidth capacitor is drawn as four units of
+  23.24 um in parallel, within 0.04% of its capacitance.
 
 Sampler via enclosure
   The first sampler layout had via1 on the generators' 0.23 um metal-1 pads and
@@ -263,10 +327,12 @@ MIM plate capacitance counted twice
   LVS unchanged (``make mim-unit`` on 333cdff, extracted unit against the
   kit's model). The sampler's routing then carries 10.9 fF from HP to CHP beside
   its three units (``signoff extract signoff/sampler.toml``). The sense
-  amplifier's two 78 fF capacitors still carry the full metal 4, about 3 to
-  4 fF each and alike on both sides (pending list), and the ramp, its twin
-  and the preamplifier's bandwidth capacitor need the narrow contact once
-  they are drawn.
+  amplifier's two 78 fF capacitors now take the narrow contact too, which
+  for a 6.11 um plate is the generator's least strip of 0.33 um: each top
+  plate carries 3.35 fF less to VSS (12.78 to 9.42 fF, extracted), and the
+  offsets without mismatch moved by 0.015 mV at most (sense_amp
+  configuration). The ramp's C_R and C_T and the preamplifier's bandwidth
+  capacitor are drawn with the narrow contact as well.
 
 Differential sampler array
   The ten active units of both sides sit in one array of seven by five

@@ -1,41 +1,10 @@
+source [file join [file dirname [info script]] common.tcl]
+
 load sampler
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
 
 proc tag {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
-}
-
-# gencell puts a device's fixed bounding box, not its origin, at the box corner,
-# so the device is moved until its cell centre, which is its origin, lands on (x, y).
-# A flipped device is mirrored about its own vertical centre line first.
-proc place {generator name x y flip args} {
-    box 0 0 0 0
-    magic::gencell sky130::$generator $name {*}$args
-    select cell $name
-    if {$flip} {
-        sideways
-        select cell $name
-    }
-    set bounds [box values]
-    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
-    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
-    move to [um [expr {$x - $width / 200.0}]] [um [expr {$y - $height / 200.0}]]
-    select clear
 }
 
 proc square {layer x y size} {
@@ -43,7 +12,8 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 with met1 0.085 um around its cut on every side, which via.5a needs on two adjacent sides
+# The block draws its own via1 and via2 in place of the shared ones. via1 has met1 0.085 um
+# around its cut on every side, which via.5a needs on two adjacent sides. via2 is the cut alone.
 proc via1 {x y} {
     square m1 $x $y 0.32
     square via1 $x $y 0.26
@@ -51,11 +21,6 @@ proc via1 {x y} {
 
 proc via2 {x y} {
     square via2 $x $y 0.4
-}
-
-proc via4 {x y} {
-    square m4 $x $y 1.18
-    square via4 $x $y 1.18
 }
 
 # CAPACITOR ARRAY

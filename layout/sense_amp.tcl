@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] common.tcl]
+
 # The kit's SRAM library holds a cell of the same name, so the empty start cell is renamed
 # instead of loading one.
 drc off
@@ -7,107 +9,10 @@ box 0 0 0 0
 # HELPERS
 # Coordinates are in um, with the block mirrored about x = 0. Metal 2 runs across, metal 3 runs
 # up, and metal 4 carries the supplies.
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc centred {x y w h} {
-    box [expr {$x - $w / 2.0}]um [expr {$y - $h / 2.0}]um [expr {$x + $w / 2.0}]um [expr {$y + $h / 2.0}]um
-}
-
-proc horizontal {layer y x1 x2 {w 0.3}} {
-    rect $layer [expr {min($x1, $x2) - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2) + $w / 2.0}] [expr {$y + $w / 2.0}]
-}
-
-proc vertical {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2) - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2) + $w / 2.0}]
-}
-
-# The generators centre every device on its origin when both gate contacts are drawn.
-proc device {name generator x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$generator $name {*}$args
-    select cell $name
-    set def [instance list celldef $name]
-    delete
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-proc via1 {x y} {
-    centred $x $y 0.26 0.36
-    paint m1
-    paint m2
-    centred $x $y 0.26 0.26
-    paint via1
-}
-
-proc via2 {x y} {
-    centred $x $y 0.28 0.38
-    paint m2
-    centred $x $y 0.38 0.33
-    paint m3
-    centred $x $y 0.28 0.28
-    paint via2
-}
-
-proc via3 {x y} {
-    centred $x $y 0.42 0.32
-    paint m3
-    centred $x $y 0.33 0.33
-    paint m4
-    centred $x $y 0.32 0.32
-    paint via3
-}
-
-# vias from metal FROM up to metal TO
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via$level $x $y
-    }
-    if {$from < 3 && $to > 3} {
-        centred $x $y 0.5 0.5
-        paint m3
-    }
-}
 
 # Unused gate pads are below the metal 1 minimum area, so each gets a short extension outwards.
 proc fill {x edge direction} {
     rect m1 [expr {$x - 0.145}] [expr {min($edge, $edge + 0.15 * $direction)}] [expr {$x + 0.145}] [expr {max($edge, $edge + 0.15 * $direction)}]
-}
-
-# p+ tap ring on its centre line, with metal 1 down both sides
-proc ring {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::guard_ring_draw psc psd
-    foreach x [list $x1 $x2] {
-        box [expr {$x - 0.085}]um [expr {$y1 + 0.4}]um [expr {$x + 0.085}]um [expr {$y2 - 0.4}]um
-        sky130::mcon_draw vert
-    }
-}
-
-# tap strip under a metal 1 rail
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set contact psc
-        set diffusion psd
-    } else {
-        set contact nsc
-        set diffusion nsd
-    }
-    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
-    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
-    rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
 }
 
 # SUPPLY TRUNKS
@@ -122,7 +27,7 @@ foreach side {-1 1} {
 # TAIL
 # four bias units, sources on VSS outside, drains on tail inside
 foreach x {-4.5 -1.5 1.5 4.5} index {1 2 3 4} {
-    device xtail$index sky130_fd_pr__nfet_01v8 $x 2.0 w 2 l 2 nf 1 guard 0
+    device xtail$index sky130_fd_pr__nfet_01v8 $x 2.0 0 w 2 l 2 nf 1 guard 0
 }
 rect m1 -5.48 3.16 5.48 3.39
 rect m1 -7.0 3.16 -5.48 3.39
@@ -147,13 +52,13 @@ foreach side {-1 1} {
 # INP from the top strap while B takes INN from the bottom one.
 set pair_y 10.0
 set pitch 0.64
-device xdummy1 sky130_fd_pr__nfet_01v8_lvt -9.015 $pair_y w 8.06 l 0.35 nf 2 guard 0
-device xinp1 sky130_fd_pr__nfet_01v8_lvt -5.985 $pair_y w 8.06 l 0.35 nf 5 guard 0
-device xinn1 sky130_fd_pr__nfet_01v8_lvt -1.995 $pair_y w 8.06 l 0.35 nf 5 guard 0
-device xinn2 sky130_fd_pr__nfet_01v8_lvt 1.995 $pair_y w 8.06 l 0.35 nf 5 guard 0
-device xinp2 sky130_fd_pr__nfet_01v8_lvt 5.985 $pair_y w 8.06 l 0.35 nf 5 guard 0
-device xdummy2 sky130_fd_pr__nfet_01v8_lvt 9.015 $pair_y w 8.06 l 0.35 nf 2 guard 0
-ring -10.4 4.4 10.4 15.6
+device xdummy1 sky130_fd_pr__nfet_01v8_lvt -9.015 $pair_y 0 w 8.06 l 0.35 nf 2 guard 0
+device xinp1 sky130_fd_pr__nfet_01v8_lvt -5.985 $pair_y 0 w 8.06 l 0.35 nf 5 guard 0
+device xinn1 sky130_fd_pr__nfet_01v8_lvt -1.995 $pair_y 0 w 8.06 l 0.35 nf 5 guard 0
+device xinn2 sky130_fd_pr__nfet_01v8_lvt 1.995 $pair_y 0 w 8.06 l 0.35 nf 5 guard 0
+device xinp2 sky130_fd_pr__nfet_01v8_lvt 5.985 $pair_y 0 w 8.06 l 0.35 nf 5 guard 0
+device xdummy2 sky130_fd_pr__nfet_01v8_lvt 9.015 $pair_y 0 w 8.06 l 0.35 nf 2 guard 0
+ring p -10.4 4.4 10.4 15.6
 rect m1 -10.515 -0.1 -10.285 4.8
 rect m1 10.285 -0.1 10.515 4.8
 
@@ -197,8 +102,8 @@ vertical m3 0 2.5 $pair_y 0.38
 
 # CASCODES
 # sources inside on mn and mp, drains outside on an and ap, gates on VDD
-device xcasn sky130_fd_pr__nfet_01v8 -6.0 17.6 w 0.5 l 2 nf 1 guard 0
-device xcasp sky130_fd_pr__nfet_01v8 6.0 17.6 w 0.5 l 2 nf 1 guard 0
+device xcasn sky130_fd_pr__nfet_01v8 -6.0 17.6 0 w 0.5 l 2 nf 1 guard 0
+device xcasp sky130_fd_pr__nfet_01v8 6.0 17.6 0 w 0.5 l 2 nf 1 guard 0
 foreach side {-1 1} {
     set drain_line [expr {$side < 0 ? 11.2 : 8.8}]
     stack [expr {$side * 4.855}] $drain_line 2 3
@@ -224,7 +129,7 @@ for {set index 0} {$index < 12} {incr index} {
     set x [expr {($index - 5.5) * 1.2}]
     set length [expr {[lindex $kinds $index] eq "c" ? $common_l : $load_l}]
     set centre [expr {$resistor_y + ($length + 4.56) / 2.0}]
-    device xr$index sky130_fd_pr__res_high_po_0p69 $x $centre w 0.69 l $length guard 0
+    device xr$index sky130_fd_pr__res_high_po_0p69 $x $centre 0 w 0.69 l $length guard 0
     set resistor_x($index) $x
     set resistor_top($index) [expr {$resistor_y + $length + 4.56}]
 }
@@ -278,13 +183,18 @@ horizontal m2 $top_track $resistor_x(6) $resistor_x(9)
 
 # OUTPUT CAPACITORS
 # top plates on an and ap, bottom plates on VSS through metal 2 beside the MIM
-device xcapn sky130_fd_pr__cap_mim_m3_1 -4.4 50.0 w 6.11 l 6.11
-device xcapp sky130_fd_pr__cap_mim_m3_1 4.4 50.0 w 6.11 l 6.11
+# The top plate's contact is a metal 4 strip along its outer edge (ccov +3, which the generator
+# widens to its smallest contact), not metal 4 over the whole plate. Magic adds metal 4 over the
+# bottom plate as wiring beside the MIM model, which already holds it: 3.8 fF a capacitor with
+# full metal 4, 0.8 fF with the strip.
+device xcapn sky130_fd_pr__cap_mim_m3_1 -4.4 50.0 0 w 6.11 l 6.11 ccov +3
+device xcapp sky130_fd_pr__cap_mim_m3_1 4.4 50.0 0 w 6.11 l 6.11 ccov +3
 select cell xcapp
 sideways
 select clear
+set strip_x 7.66         ;# inner edge of the top plate's strip
 foreach side {-1 1} {
-    rect m4 [expr {$side * 7.79}] 49.4 [expr {$side * ($riser_x + 0.21)}] 50.6
+    rect m4 [expr {$side * $strip_x}] 49.4 [expr {$side * ($riser_x + 0.21)}] 50.6
     via3 [expr {$side * $riser_x}] 50.0
     for {set y 47.4} {$y < 53.0} {set y [expr {$y + 1.0}]} {
         via2 [expr {$side * 1.5}] $y
@@ -307,11 +217,11 @@ via2 $riser_x 19.3
 set row_low 61.5
 set row_high 67.9
 set u 1.9
-device xsap1 sky130_fd_pr__nfet_01v8_lvt -$u $row_high w 2.91 l 1 nf 1 guard 0
-device xsan1 sky130_fd_pr__nfet_01v8_lvt $u $row_high w 2.91 l 1 nf 1 guard 0
-device xsan2 sky130_fd_pr__nfet_01v8_lvt -$u $row_low w 2.91 l 1 nf 1 guard 0
-device xsap2 sky130_fd_pr__nfet_01v8_lvt $u $row_low w 2.91 l 1 nf 1 guard 0
-ring -3.1 59.35 3.1 70.1
+device xsap1 sky130_fd_pr__nfet_01v8_lvt -$u $row_high 0 w 2.91 l 1 nf 1 guard 0
+device xsan1 sky130_fd_pr__nfet_01v8_lvt $u $row_high 0 w 2.91 l 1 nf 1 guard 0
+device xsan2 sky130_fd_pr__nfet_01v8_lvt -$u $row_low 0 w 2.91 l 1 nf 1 guard 0
+device xsap2 sky130_fd_pr__nfet_01v8_lvt $u $row_low 0 w 2.91 l 1 nf 1 guard 0
+ring p -3.1 59.35 3.1 70.1
 
 # gates: ap to the upper left and lower right, an to the upper right and lower left
 vertical m1 -$u 69.63 70.3 0.26
@@ -369,7 +279,7 @@ foreach side {-1 1} {
 horizontal m2 58.2 [expr {-$u - 0.645}] [expr {$u + 0.645}]
 
 # FOOT
-device xfoot sky130_fd_pr__nfet_01v8 0 56.0 w 2 l 0.15 nf 1 guard 0
+device xfoot sky130_fd_pr__nfet_01v8 0 56.0 0 w 2 l 0.15 nf 1 guard 0
 fill 0 57.39 1
 via1 -0.22 56.0
 vertical m2 -0.22 56.0 58.2 0.26
@@ -388,14 +298,14 @@ foreach side {-1 1} {
 # NMOS below, PMOS above, gates strapped between them; xp and xn cross in the middle
 set n_row 74.5
 set p_row 80.0
-device xlnp sky130_fd_pr__nfet_01v8 -2.6 $n_row w 3.92 l 0.6 nf 1 guard 0
-device xlnn sky130_fd_pr__nfet_01v8 2.6 $n_row w 3.92 l 0.6 nf 1 guard 0
-device xlpp sky130_fd_pr__pfet_01v8 -2.6 $p_row w 2 l 0.3 nf 1 guard 0
-device xlpn sky130_fd_pr__pfet_01v8 2.6 $p_row w 2 l 0.3 nf 1 guard 0
-device xprexp sky130_fd_pr__pfet_01v8 -4.0 $p_row w 0.5 l 0.15 nf 1 guard 0
-device xprexn sky130_fd_pr__pfet_01v8 4.0 $p_row w 0.5 l 0.15 nf 1 guard 0
-device xpredp sky130_fd_pr__pfet_01v8 -5.2 $p_row w 0.5 l 0.15 nf 1 guard 0
-device xpredn sky130_fd_pr__pfet_01v8 5.2 $p_row w 0.5 l 0.15 nf 1 guard 0
+device xlnp sky130_fd_pr__nfet_01v8 -2.6 $n_row 0 w 3.92 l 0.6 nf 1 guard 0
+device xlnn sky130_fd_pr__nfet_01v8 2.6 $n_row 0 w 3.92 l 0.6 nf 1 guard 0
+device xlpp sky130_fd_pr__pfet_01v8 -2.6 $p_row 0 w 2 l 0.3 nf 1 guard 0
+device xlpn sky130_fd_pr__pfet_01v8 2.6 $p_row 0 w 2 l 0.3 nf 1 guard 0
+device xprexp sky130_fd_pr__pfet_01v8 -4.0 $p_row 0 w 0.5 l 0.15 nf 1 guard 0
+device xprexn sky130_fd_pr__pfet_01v8 4.0 $p_row 0 w 0.5 l 0.15 nf 1 guard 0
+device xpredp sky130_fd_pr__pfet_01v8 -5.2 $p_row 0 w 0.5 l 0.15 nf 1 guard 0
+device xpredn sky130_fd_pr__pfet_01v8 5.2 $p_row 0 w 0.5 l 0.15 nf 1 guard 0
 
 foreach side {-1 1} {
     set s $side
@@ -463,9 +373,9 @@ stack 0 54.64 1 3
 proc column {name x n_w p_w} {
     global n_row p_row
     if {$n_w > 0} {
-        device ${name}n sky130_fd_pr__nfet_01v8 $x $n_row w $n_w l 0.15 nf 1 guard 0
+        device ${name}n sky130_fd_pr__nfet_01v8 $x $n_row 0 w $n_w l 0.15 nf 1 guard 0
     }
-    device ${name}p sky130_fd_pr__pfet_01v8 $x $p_row w $p_w l 0.15 nf 1 guard 0
+    device ${name}p sky130_fd_pr__pfet_01v8 $x $p_row 0 w $p_w l 0.15 nf 1 guard 0
     set bottom [expr {$n_row + $n_w / 2.0 + 0.16}]
     set top [expr {$p_row - $p_w / 2.0 - 0.16}]
     rect m1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top

@@ -29,7 +29,8 @@ class FigureError(ValueError):
 # name: (least, greatest) that a working block can give, in the unit the bench prints
 RANGES = {
     "gain_diff": (10.0, 200.0),         # preamplifier, OUTP - OUTN over the differential input
-    "compression_pct": (-5.0, 20.0),    # shortfall of the 4.0 mV step against gain_diff
+    "compression_4mv_pct": (-5.0, 20.0),    # shortfall of the 4.0 mV step against gain_diff
+    "compression_12mv_pct": (-5.0, 40.0),   # the same for 12.0 mV
     "input_nv": (1.0, 1000.0),          # input-referred density at 40 kHz, nV/rtHz
     "preamp_cds_uv": (1.0, 100000.0),   # OUTP - OUTN noise in the difference of the off and on samples
     "ratio": (0.2, 0.8),                # sampler, mean of both sides' Cs/(Cs+Ch+Cp)
@@ -52,7 +53,8 @@ FOLLOW_RANGE = (0.0, 0.5)              # share of HN's movement that HP takes
 @dataclass(frozen=True)
 class Figures:
     gain_diff: float
-    compression_pct: float
+    compression_4mv_pct: float
+    compression_12mv_pct: float
     input_nv: float
     preamp_cds_uv: float
     ratio: float
@@ -133,9 +135,24 @@ def read_values(text, names):
 
 
 # SIGNAL CHAIN
+# detector steps at which the noise bench measures the preamplifier's compression, in mV
+COMPRESSION_LEVELS_MV = (4.0, 12.0)
+
+
+def compression_pct(figures, detector_mv):
+    """Shortfall of the preamplifier's differential step against gain_diff, in percent.
+
+    The pairs' transfer is odd, so the shortfall grows with the square of the step: c0 + c2 v^2
+    through the two measured levels.
+    """
+    low, high = COMPRESSION_LEVELS_MV
+    square = (figures.compression_12mv_pct - figures.compression_4mv_pct) / (high**2 - low**2)
+    return figures.compression_4mv_pct + square * (np.square(detector_mv) - low**2)
+
+
 def held_step_mv(figures, detector_mv):
     """Step of the held difference HP - HN for a detector step, both in mV."""
-    gain = figures.gain_diff * (1 - figures.compression_pct / 100)
+    gain = figures.gain_diff * (1 - compression_pct(figures, detector_mv) / 100)
     return detector_mv * gain * figures.ratio
 
 

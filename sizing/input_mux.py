@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import RESISTOR_W, delay, junctions, resistance, resistor_length  # noqa: E402
+from sizing.common import delay, junctions, resistance, resistor_length  # noqa: E402
 
 # DIVIDER
 UNIT_OHM = 1e3
-UNIT_W = RESISTOR_W      # at least 2.85 um, for the ratio sigma
+UNIT_W = 10.0            # the ratio sigma of 2.85 um units let 20 samples stray 0.4% from 1/100
 TOP_UNITS = 99
 BOTTOM_SIDE = 4          # R_bot is 4 strings of 4 units
 BODY_MISMATCH = 0.0206   # res_high_po body, per sqrt(um2), the kit's
@@ -18,6 +18,7 @@ HEAD_MISMATCH = 0.063    # contact heads, per sqrt(um), the kit's
 
 # SWITCHES
 SWITCH_SHARE = 0.002     # of R_top, at every corner
+TEST_SHARE = 0.00024     # of R_top, in series with it in the gain test, at slow_cold
 SWITCH_MARGIN = 1.5
 DETECTOR_OHM = 10e3
 ZERO_SHARE = 0.01        # of the detector resistance
@@ -59,7 +60,7 @@ def widths():
     limit = SWITCH_SHARE * TOP_UNITS * UNIT_OHM / SWITCH_MARGIN
     return {
         "vcmi": switch_width(limit, VCMI),
-        "test": switch_width(limit, TEST_LEVEL),
+        "test": switch_width(TEST_SHARE * TOP_UNITS * UNIT_OHM, TEST_LEVEL),
         "zero": switch_width(ZERO_SHARE * DETECTOR_OHM, VCMI),
     }
 

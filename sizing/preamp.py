@@ -15,6 +15,7 @@ FIRST_GAIN = 12.5        # most of it in the first stage, for noise
 INPUT_CM = 0.9
 VDD = 1.8
 TAIL_UNITS = 8
+SECOND_TAIL_UNITS = 12   # the larger half current keeps the second pair's swing a smaller share of it
 BANDWIDTH = 250e3        # middle of 150 to 400 kHz
 SAMPLER = 4e-12          # Cs on OUTP, and its dummy on OUTN
 
@@ -28,20 +29,28 @@ GAMMA = 1.45
 
 # SECOND PAIR
 SECOND_L = 1.0
-SECOND_GM_ID = 22.0      # weak inversion as the first pair, so both track the bias
-DEGENERATION = 3.0       # gm Rs/2, so the second gain is set mostly by RL2/Rs
+SECOND_FINGERS = 24      # wide and weakly inverted, so the sources leave the tail its headroom at ss, 1.62 V, 85 C
+DEGENERATION = 4.2       # gm Rs/2, for a second stage within 1% of linear with 12 mV at the detector
+
+# BLEED
+# PMOS sources carry part of each half tail past the load, so the outputs sit high enough for the
+# pair to take the whole swing, while the load still sees the pair's full current change.
+OUTPUT_DROP = 0.65       # across RL2 at tt; the rising output keeps 0.15 V across the bleed at -40 C
+BLEED_REFERENCE_UNITS = 2
+BLEED_DIODE_FINGERS = 4
+BLEED_W, BLEED_L = 20.0, 1.0   # wide, so a finger is weakly inverted and saturates within 0.1 V
 
 # WIRING
 NODE_WIRE = 10e-15
 OUTPUT_WIRE = 25e-15     # in the block and between blocks
 
 
-def tail_current(tail_vds, corner="tt"):
-    """Eight units at their own drain voltage, against the bias unit's diode."""
+def tail_current(tail_vds, corner="tt", units=TAIL_UNITS):
+    """Tail units at their own drain voltage, against the bias unit's diode."""
     table = device("nfet_01v8", corner)
     vbn = unit_gate(corner)
     ratio = float(table.look_up("ID", VGS=vbn, VDS=tail_vds, VSB=0, L=UNIT_L) / table.look_up("ID", VGS=vbn, VDS=vbn, VSB=0, L=UNIT_L))
-    return TAIL_UNITS * UNIT_CURRENT * ratio
+    return units * UNIT_CURRENT * ratio
 
 
 def pair_point(table, current, width, length, gate, drain):
@@ -49,7 +58,7 @@ def pair_point(table, current, width, length, gate, drain):
     source = 0.3
     for _ in range(40):
         vgs = gate_voltage(table, current / width, length, drain - source, source)
-        source = gate - vgs
+        source = (source + gate - vgs) / 2
     bias = {"VGS": vgs, "VDS": drain - source, "VSB": source, "L": length}
     ratio = {key: float(table.look_up(key, **bias)) for key in ("GM_ID", "GDS_ID", "GMB_ID", "CGG_ID", "CDD_ID")}
     return {
@@ -102,20 +111,33 @@ def first_stage(corner="tt"):
 def second_stage(first, corner="tt"):
     table = device("nfet_01v8", corner)
     gain = GAIN / FIRST_GAIN
-    half_tail = tail_current(first["output_cm"] - 0.6, corner) / 2
-    fingers = max(1, round(half_tail / density_for(table, SECOND_GM_ID, SECOND_L, 0.5, 0.5) / FINGER))
-    width = fingers * FINGER
-    output_cm = VDD - 0.5
+    half_tail = tail_current(first["output_cm"] - 0.6, corner, SECOND_TAIL_UNITS) / 2
+    width = SECOND_FINGERS * FINGER
+    output_cm = VDD - OUTPUT_DROP
+    bleed_gds = 0.0
     for _ in range(5):
         point = pair_point(table, half_tail, width, SECOND_L, first["output_cm"], output_cm)
         # each source reaches the shared tail through Rs/2, which carries the half tail current
         source = DEGENERATION / point["gm"]
         tail = point["source"] - half_tail * source
-        half_tail = tail_current(tail, corner) / 2
-        load = degenerated_load(gain, point["gm"], point["gmb"], point["gds"], source)
-        output_cm = VDD - half_tail * load
-    return point | {"fingers": fingers, "width": width, "current": half_tail, "degeneration": 2 * source,
-                    "tail": tail, "load": load, "output_cm": output_cm}
+        half_tail = tail_current(tail, corner, SECOND_TAIL_UNITS) / 2
+        # the bleed's output conductance loads each output beside RL2
+        load = 1 / (1 / degenerated_load(gain, point["gm"], point["gmb"], point["gds"], source) - bleed_gds)
+        bleed = half_tail - OUTPUT_DROP / load
+        bleed_gds = bleed_conductance(bleed, corner)
+    return point | {"fingers": SECOND_FINGERS, "width": width, "current": half_tail, "degeneration": 2 * source,
+                    "tail": tail, "load": load, "output_cm": output_cm, "bleed": bleed,
+                    "bleed_fingers": round(bleed / bleed_finger_current())}
+
+
+def bleed_conductance(bleed, corner="tt"):
+    table = device("pfet_01v8", corner)
+    vsg = gate_voltage(table, bleed_finger_current() / BLEED_W, BLEED_L, OUTPUT_DROP)
+    return float(table.look_up("GDS_ID", VGS=vsg, VDS=OUTPUT_DROP, VSB=0, L=BLEED_L)) * bleed
+
+
+def bleed_finger_current():
+    return BLEED_REFERENCE_UNITS * UNIT_CURRENT / BLEED_DIODE_FINGERS
 
 
 def poles(second):
@@ -152,15 +174,19 @@ def sizes():
     load1 = {"w": RESISTOR_W, "l": resistor_length(first["load"])}
     load2 = {"w": RESISTOR_W, "l": resistor_length(second["load"])}
     half_degeneration = {"w": RESISTOR_W, "l": resistor_length(second["degeneration"] / 2)}
+    bleed = mosfet(second["bleed_fingers"] * BLEED_W, BLEED_L, second["bleed_fingers"])
     return {
         "xinp": pair, "xinn": dict(pair),
         **{f"xtail1_{index}": dict(unit) for index in range(1, TAIL_UNITS + 1)},
         "xload1p": load1, "xload1n": dict(load1),
         "xband": {"w": side, "l": side},
         "xoutp": second_pair, "xoutn": dict(second_pair),
-        **{f"xtail2_{index}": dict(unit) for index in range(1, TAIL_UNITS + 1)},
+        **{f"xtail2_{index}": dict(unit) for index in range(1, SECOND_TAIL_UNITS + 1)},
         "xdegenp": half_degeneration, "xdegenn": dict(half_degeneration),
         "xload2p": load2, "xload2n": dict(load2),
+        **{f"xbref{index}": dict(unit) for index in range(1, BLEED_REFERENCE_UNITS + 1)},
+        "xbdiode": mosfet(BLEED_DIODE_FINGERS * BLEED_W, BLEED_L, BLEED_DIODE_FINGERS),
+        "xbleedp": bleed, "xbleedn": dict(bleed),
     }
 
 
@@ -174,6 +200,7 @@ def main():
     print(f"second pair {second['width']:g} um x {SECOND_L:g} um, gm {second['gm'] * 1e6:.0f} uS, Rs {second['degeneration'] / 1e3:.2f} kOhm,"
           f" RL2 {second['load'] / 1e3:.2f} kOhm, sources {second['source']:.3f} V, tail {second['tail']:.3f} V,"
           f" output {second['output_cm']:.3f} V")
+    print(f"bleed {second['bleed'] * 1e6:.2f} uA a side, {second['bleed_fingers']} fingers of {bleed_finger_current() * 1e6:.2f} uA")
     print(f"poles {pole / 1e3:.0f} and {output_pole / 1e3:.0f} kHz, bandwidth cap {bandwidth_cap(first, second) * 1e12:.2f} pF")
     budget = noise_budget(first, second)
     for name, value in budget.items():

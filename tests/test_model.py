@@ -83,7 +83,19 @@ def test_saturation_at_both_ends():
 
 
 def test_compression_lowers_the_held_step():
-    assert model.held_step_mv(figures(compression_pct=2.0), 4.0) == pytest.approx(78.4)
+    assert model.held_step_mv(figures(compression_4mv_pct=2.0), 4.0) == pytest.approx(78.4)
+
+
+def test_compression_grows_with_the_square_of_the_step():
+    # 0.2% at 4 mV and 1.0% at 12 mV: 0.1% + v^2 / 160 %
+    case = figures(compression_4mv_pct=0.2, compression_12mv_pct=1.0)
+    assert model.compression_pct(case, 12.0) == pytest.approx(1.0)
+    assert model.compression_pct(case, 8.0) == pytest.approx(0.1 + 64 / 160)
+    assert model.compression_pct(case, -12.0) == pytest.approx(1.0)
+    assert model.held_step_mv(case, 12.0) == pytest.approx(12.0 * 50 * 0.99 * 0.4)
+    # the two levels are not interchangeable
+    swapped = figures(compression_4mv_pct=1.0, compression_12mv_pct=0.2)
+    assert model.compression_pct(swapped, 12.0) == pytest.approx(0.2)
 
 
 def test_shares_scale_the_discharge_and_the_steps_alike():

@@ -127,11 +127,13 @@ def test_missing_table_raises(monkeypatch, tmp_path):
 
 # INPUT NETWORK
 def test_divider_ratio_sigma():
-    # per unit: body 884.7 Ohm at 2.06% over sqrt(2.85 x 7.52), heads 115.1 Ohm at 6.3% over sqrt(2.85)
-    unit = math.hypot(884.67 * 0.0206 / math.sqrt(2.85 * 7.52), 115.09 * 0.063 / math.sqrt(2.85)) / 999.76
+    # per unit: body 966.1 Ohm at 2.06% over sqrt(10 x 29.52), heads 34.05 Ohm at 6.3% over sqrt(10)
+    unit = math.hypot(966.07 * 0.0206 / math.sqrt(10 * 29.52), 34.05 * 0.063 / math.sqrt(10)) / 1000.12
     assert input_mux.unit_sigma() == pytest.approx(unit, rel=1e-3)
     assert input_mux.ratio_sigma() == pytest.approx(unit * math.sqrt(1 / 99 + 1 / 16), rel=1e-3)
-    assert input_mux.ratio_sigma() == pytest.approx(0.00157, abs=0.00002)
+    assert input_mux.ratio_sigma() == pytest.approx(0.00036, abs=0.00001)
+    # the 2.85 um unit of the same resistance, for comparison
+    assert input_mux.ratio_sigma(2.85, 7.52) == pytest.approx(0.00157, abs=0.00002)
 
 
 def test_switch_width_from_the_delay_table(monkeypatch):
@@ -181,7 +183,11 @@ def test_preamplifier_meets_its_targets_on_the_tables():
     first = preamp.first_stage()
     second = preamp.second_stage(first)
     gain1 = first["gm"] / (1 / first["load"] + first["gds"])
-    gain2 = preamp.degenerated_gain(second["gm"], second["gmb"], second["gds"], second["degeneration"] / 2, second["load"])
-    assert gain1 * gain2 == pytest.approx(preamp.GAIN, rel=1e-3)
+    # the bleed's output conductance loads each output beside RL2
+    load = 1 / (1 / second["load"] + preamp.bleed_conductance(second["bleed"]))
+    gain2 = preamp.degenerated_gain(second["gm"], second["gmb"], second["gds"], second["degeneration"] / 2, load)
+    assert gain1 * gain2 == pytest.approx(preamp.GAIN, rel=2e-3)
+    # the bleed leaves OUTPUT_DROP across RL2
+    assert (second["current"] - second["bleed"]) * second["load"] == pytest.approx(preamp.OUTPUT_DROP, rel=1e-6)
     assert first["noise"] <= preamp.PAIR_NOISE
     assert first["width"] % common.FINGER == 0 and second["width"] % common.FINGER == 0

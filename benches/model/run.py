@@ -130,7 +130,7 @@ def block_figures(folder, header, netlist, temperature):
 
     # PREAMPLIFIER
     output = simulate("preamp", compose(BENCHES / "noise.sp", header, netlist), folder)
-    values.update(pick(output, ["gain_diff", "compression_pct", "input_nv"], "noise bench"))
+    values.update(pick(output, ["gain_diff", "compression_4mv_pct", "compression_12mv_pct", "input_nv"], "noise bench"))
     simulate("spectrum", compose(BENCHES / "noise.sp", header, netlist, SPECTRUM_CONTROL), folder)
     spectrum = measure.read_table(folder / "preamp_spectrum.txt", ["frequency", "onoise_spectrum"])
     delay = model.noise.CDS_CLOCKS * model.CLOCK_S

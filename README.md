@@ -114,8 +114,8 @@ Other targets:
 |---|---|
 | `make tables` | sweeps the kit's devices into `build/tables/` (gm/ID tables for pygmid, inverter and transmission-gate delay tables), one ngspice a table in parallel |
 | `make sizing` | prints every block's sizes from those tables |
-| `make layout` | draws the sense amplifier and the sampler (both sides) into `build/layout/` |
-| `make layout-plots` | redraws `doc/sense_amp_layout.png` and `doc/sampler_layout.png` from the GDS (needs `$PYTHON_EXE` with klayout) |
+| `make layout` | draws the five drawn blocks (sense amplifier, sampler with both sides, preamplifier, ramp with its twin, input network) into `build/layout/`, and writes the preamplifier's and the input network's extracted netlists with each transistor's fingers joined (`layout/merge_fingers.py`, `build/extracted/`) |
+| `make layout-plots` | redraws the five `doc/*_layout.png` pictures from the GDS (needs `$PYTHON_EXE` with klayout) |
 | `make logic` | runs the logic bench |
 | `make gain-mismatch` | gain bench over 20 fixed-seed mismatch samples at tt, recorded in `runs/gain_mismatch.txt` |
 | `make zero-mismatch` | zero bench over 60 fixed-seed mismatch samples at slow_cold on the drawn blocks, with least, greatest, mean, sigma and margins, recorded in `runs/zero_mismatch.txt` |
@@ -123,6 +123,7 @@ Other targets:
 | `make flow` | takes the control through the stock OpenROAD flow on sky130hd and prints its worst setup and hold slack and its violations |
 | `make noise-histogram` | model bench at tt, then a long record of codes with the sampled noise drawn from its figures, recorded in `runs/noise_histogram.txt` with `doc/noise_histogram.png` |
 | `make datasheet-plots` | noise and model benches at the three corners, then `doc/input_noise.png` and `doc/codes_vs_step.png` |
+| `make full-scale` | the step bench at the three corners with an 11.76 mV detector step (about code 220) beside the model bench's figures (a new model run, or the one whose spec folder `FULL_SCALE_MODEL` names), model codes against the transistors', recorded in `runs/full_scale.txt` |
 | `make crossed-corners` | each block's shortest bench once at eight corners that cross process, supply, temperature and the passives (`signoff/crossed/channel.toml`), recorded in `runs/crossed_corners.txt` |
 
 ## Layout of the repository
@@ -133,7 +134,7 @@ Other targets:
 | `rtl/` | the control and its d_cosim wrapper |
 | `benches/` | ngspice decks named as the figures they print, and the logic bench |
 | `sizing/` | table sweeps and one sizing script a block |
-| `layout/` | one Magic script a drawn block, and the script that draws their pictures |
+| `layout/` | one Magic script a drawn block, the procedures they share, the script that draws their pictures and the one that joins the fingers of extracted transistors |
 | `signoff/` | the channel's sign-off configuration with the locked limits, one configuration a drawn block, the pending list, the crossed corners (`signoff/crossed/`, run by `make crossed-corners`, not by CI) and the lone MIM unit (`signoff/mim_unit/`, run by `make mim-unit`, not by CI) |
 | `model/` | the model of the channel's codes and noise, with parameters from block runs |
 | `trim/` | the production trim procedure: trim words from the zero-test and gain-test codes |
