@@ -71,7 +71,7 @@ def table(root, runs, run_name):
 
 def main():
     parser = argparse.ArgumentParser(description="electrical characteristics table of the datasheet")
-    parser.add_argument("runs", type=Path, help="build/signoff of the run, holding channel/, sampler/ and sense_amp/")
+    parser.add_argument("runs", type=Path, help="build/signoff of the run, holding a folder for each configuration")
     parser.add_argument("run_name", help="the run, as the table names it")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()

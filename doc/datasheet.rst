@@ -13,8 +13,9 @@ everything, so every phase is locked to the chop.
 
 The channel is made for SKY130 at 1.62 to 1.98 V and -40 to 85 C. It is one
 column of a line camera that will share the ramp and the counter over 32
-columns. The sense amplifier and the sampler are drawn, DRC and LVS clean; the
-other blocks are schematics.
+columns. The sense amplifier, the sampler, the preamplifier, the ramp with its
+twin and the input network are drawn, DRC and LVS clean; the bias and the
+drivers are schematics.
 
 Block diagram
 -------------
@@ -253,9 +254,10 @@ Electrical characteristics
 Every row below is a row of the specification or of the project, judged by
 the sign-off at the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low).
-The sense amplifier and the sampler are simulated from their extracted
-layouts (capacitance only) in every bench that holds them; the other blocks
-are schematics with estimated wire loads. Noise rows are .noise estimates,
+The five drawn blocks are simulated from their extracted layouts
+(capacitance only) in every bench that holds them, the preamplifier and the
+input network with each transistor's fingers joined into one device; the
+bias and the drivers are schematics with estimated wire loads. Noise rows are .noise estimates,
 and the channel power row is the current from VDD alone, bench bias
 excluded.
 
@@ -415,6 +417,7 @@ Known limitations
 - The zero code of a die depends on the sense amplifier's offset (about
   1.8 mV sigma) and the ramp's source and sink mismatch, and the zero trim
   removes it.
-- Only the sense amplifier and the sampler are drawn. The sense amplifier's
-  two MIM capacitors carry about 3 to 4 fF each of metal counted twice by
-  the extraction, alike on both sides.
+- The bias and the drivers are not drawn yet. Magic's extraction counts
+  the metal 4 contact of each MIM top plate again beside the kit's model
+  (about 0.3% of a 1 pF unit with the narrow contact that every drawn block
+  uses).
