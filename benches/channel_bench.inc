@@ -3,10 +3,10 @@
 * and ripple_at (a 40 kHz ripple on VCMH from then on) after its include line.
 
 * TIMING AFTER RELEASE
-* Reset releases at 4.01 us into count 580 on the clock edge at 4.04 us. Count 0 (mod rising) comes
-* at 5.84 us and then every 25 us. Pair n is latched at count 312 of period n - 1 (the first pair at
-* release), takes its off sample at 621, its on sample at 289 of period n (17.40 us for the first
-* pair), and its code is valid at count 579 of period n (29.00, 54.00, 79.00 us).
+* Reset releases at 1.01 us into count 580 on the clock edge at 1.04 us. Count 0 (mod rising) comes
+* at 2.84 us and then every 25 us. Pair n is latched at count 312 of period n - 1 (the first pair at
+* release), takes its off sample at 621, its on sample at 289 of period n (14.40 us for the first
+* pair), and its code is valid at count 579 of period n (26.00, 51.00, 76.00 us).
 
 * DETECTOR
 * NMOS detector at 0.65 THz with 1 kV/W (Terahertz Integrated Circuits in Silicon Technologies, Table 3.1).
@@ -15,7 +15,7 @@
 .param rv=1000 ptx=297u gtx=100 distance=0.1 drx=1000 wavelength={299792458/650e9}
 .param pin={ptx*gtx/(4*3.14159265*distance*distance)*drx*wavelength*wavelength/(4*3.14159265)}
 .param vdet={rv*pin}
-.param vcmh_level=0.75 release=4.01u ripple_mv=0 ripple_at=1
+.param vcmh_level=0.75 release=1.01u ripple_mv=0 ripple_at=1
 
 * SOLVER
 * KLU takes about a sixth off the channel's transient runs. It is kept out of the noise bench, whose

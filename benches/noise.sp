@@ -74,7 +74,7 @@ print floating_nv input_nv
 * STEP RESPONSE
 * settling to 0.1% of the 4.0 mV step, and the shortfall of the 4.0 and 12.0 mV steps against the
 * small-signal gain
-tran 10n 25u 0 10n
+tran 10n 12u 0 10n
 let output = v(OUTP) - v(OUTN)
 let last = length(output) - 1
 let before = output[0]
@@ -86,7 +86,7 @@ let compression_4mv_pct = 100 * (1 - (after - before) / (4m * gain_diff))
 print settle_us compression_4mv_pct
 alterparam step = 12m
 reset
-tran 10n 25u 0 10n
+tran 10n 12u 0 10n
 let output = v(OUTP) - v(OUTN)
 let last = length(output) - 1
 let compression_12mv_pct = 100 * (1 - (output[last] - output[0]) / (12m * gain_diff))

@@ -201,6 +201,17 @@ Compression at full scale
   bandwidth is 235 to 411 kHz (256 to 452 kHz before). The row
   preamp_compression holds the compression within 2%.
 
+Supply rejection of the drawn blocks
+  On the schematics the new preamplifier keeps the difference HP - HN
+  67.62 dB below a supply ripple at 40 kHz, referred to the detector, at
+  the three corners. With the drawn preamplifier and input network it is
+  63.5 dB, with the drawn preamplifier alone 64.6 dB and with the drawn
+  input network alone 66.2 dB at tt (psrr bench through ``signoff sim`` on
+  05a33a6 with one block's layout key taken out at a time). The layouts'
+  capacitances from VDD to the two sides differ by under 2 fF, far too
+  little to explain it, and the cause is not found. The row's 60 dB is met
+  with 3.5 dB to spare.
+
 Table reading in the bias sizing
   Linear interpolation of the drain current between table points put one
   core device 18% above its current in an operating point of the schematic. The sizing now interpolates
@@ -561,6 +572,24 @@ samples, the 50 resolve samples and the gain runs, and set the end.
   The channel's spec check took 1343 s: the zero samples took 192 s each and
   were done by 753 s, the model runs took 382 to 406 s from 901 s, the
   ripple run 383 s from 922 s, and the flow, 425 s from 920 s, ended last.
+- With the preamplifier, the ramp and the input network drawn, the first
+  CI run (05a33a6) ran all six configurations at once and took 28.8
+  minutes, and its channel configuration failed on the planted degeneration
+  slip: drawn in the layout alone, LVS refused it in the build, which is no
+  catch. The slip is now sized alike in the schematic and the layout, and
+  the gain row catches it. The channel's spec check took 1648 s against
+  1343 s on 3216638: the extracted blocks add about 7% to a channel run
+  alone (step run at tt, 300 s against 281 s on the schematics), and the
+  five block configurations, each on every core, beside the tables and
+  the tests, left the early zero samples 246 to 280 s long against 191 s
+  for the late ones. The second run (424f647) ran the block configurations
+  one after another on two cores and took the ramp's start out of the
+  channel into the ramp's own configuration, and took 31.4 minutes and
+  13054 CPU-seconds, all six SIGNOFF PASS: the channel's spec check took
+  1698 s and its planted faults 114 s. The channel benches now release
+  reset at 1.01 us instead of 4.01 us, 3 us less in every channel
+  transient, and the noise bench's step transients end at 12 us, 10 us
+  after the step, where the outputs have settled to 0.1% within 4.5 us.
 
 Model and trim
 --------------
