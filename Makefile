@@ -121,15 +121,17 @@ datasheet-plots: rtl layout
 
 # the channel against the model near code 220 at the three corners: the step bench with the
 # detector's responsivity raised to 2940 V/W (11.76 mV), beside the model bench's figures, which the
-# target makes unless FULL_SCALE_MODEL names the spec folder of an earlier model run at the three corners
+# target makes unless FULL_SCALE_MODEL names the spec folder of an earlier model run at the three corners.
+# The step rows' windows are for 4.0 mV, so they miss here and the sim exits 1; full_scale.py reads
+# the runs themselves and fails on a missing or garbled one.
 FULL_SCALE_RUN = build/signoff/full-scale
 FULL_SCALE_MODEL ?=
 
 full-scale: rtl layout
 	mkdir -p runs build/signoff
 	$(RECORD_HEAD) >runs/full_scale.txt
-	$(SIGNOFF) sim $(CONFIG) step --corner tt,slow_cold,fast_hot --at rv=2940 --out $(FULL_SCALE_RUN)-step \
-	    | $(DROP_BRIDGES) | tee -a runs/full_scale.txt
+	{ $(SIGNOFF) sim $(CONFIG) step --corner tt,slow_cold,fast_hot --at rv=2940 --out $(FULL_SCALE_RUN)-step \
+	    || true; } | $(DROP_BRIDGES) | tee -a runs/full_scale.txt
 	if [ -z "$(FULL_SCALE_MODEL)" ]; then $(VENV_PATH) $(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot \
 	    --out $(FULL_SCALE_RUN)-model | $(DROP_BRIDGES) >$(FULL_SCALE_RUN)-model.log; fi
 	echo "model figures: $(or $(FULL_SCALE_MODEL),$(FULL_SCALE_RUN)-model/spec)" | tee -a runs/full_scale.txt

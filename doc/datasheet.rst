@@ -59,6 +59,14 @@ its held level, so the zero code is 33 and negative inputs convert. A code is
 the number of decisions before the first one that finds HN above HP. It
 saturates at 0 and 255 and never wraps.
 
+Full scale is 13.9 mV at the detector, where each preamplifier output swings
+about 350 mV. The second stage's PMOS bleed keeps its loads' drop at 0.65 V
+at tt, so the pair stays in saturation over the whole swing, and a 12.0 mV
+step falls short of the small-signal gain by 0.87 to 1.54% over the corners
+and temperatures (row preamp_compression, limit 2%). The model takes the
+shortfall at 4.0 and 12.0 mV from the noise bench, so its codes follow the
+transistors to full scale (``make full-scale``).
+
 Pins
 ----
 
@@ -86,7 +94,7 @@ Analog channel (``channel``):
      - in
      - hold common level and reset level of the ramp and its twin, 0.75 V,
        0.7 to 0.8 V supported. It supplies the reset charge of the ramp and the
-       twin, 0.055 uA on average at tt (step bench in the CI run of 3216638,
+       twin, 0.056 uA on average at tt (step bench in the CI run of bfdf4c5,
        transistors).
    * - IBIAS
      - in
@@ -265,21 +273,24 @@ excluded.
 
 Longer runs, recorded under ``runs/`` with the commit each ran on:
 
-- ``runs/zero_mismatch.txt``, ``make zero-mismatch`` on 3216638: the zero
-  code at slow_cold over 60 fixed-seed mismatch samples, 29 to 36 codes, mean
-  32.68, sigma 1.71
-  (transistors, extracted sense amplifier and sampler).
-- ``runs/gain_mismatch.txt``, ``make gain-mismatch`` on 3216638: the gain
-  test at tt over 20 fixed-seed mismatch samples, 0.14 to 0.64%, sigma 0.14% (the same netlists).
-- ``runs/crossed_corners.txt``, ``make crossed-corners`` on 3216638: each
-  block's shortest bench at eight corners that cross process, supply,
-  temperature and the passives. The 4.0 mV step reads 57 to 73 codes, the
-  gain test 0.31 to 0.48%, the input noise 15.2 to 21.3 nV/rtHz and the
-  supply rejection 67.2 to 68.0 dB; the ramp start reaches 0.26 code at ff,
-  1.62 V, 85 C, where no row binds it (the same netlists; noise and supply
-  rejection on the schematic preamplifier).
-- ``runs/noise_histogram.txt``, ``make noise-histogram`` on 3216638: the
+- ``runs/full_scale.txt``, ``make full-scale`` on bfdf4c5: an 11.76 mV
+  detector step, about code 220, at the three corners, transistors against
+  the model. @FS@
+- ``runs/noise_histogram.txt``, ``make noise-histogram`` on bfdf4c5: the
   sampled noise (Noise, below; model).
+- Recorded on 3216638, before the preamplifier's second stage changed and
+  before the preamplifier, the ramp and the input network were drawn, and
+  not rerun on this design: ``runs/zero_mismatch.txt`` (the zero code at
+  slow_cold over 60 fixed-seed mismatch samples, 29 to 36 codes, mean
+  32.68, sigma 1.71), ``runs/gain_mismatch.txt`` (the gain test at tt over
+  20 samples, 0.14 to 0.64%, sigma 0.14%, with the 2.85 um divider units
+  that the input network no longer uses) and ``runs/crossed_corners.txt``
+  (each block's shortest bench at eight corners that cross process,
+  supply, temperature and the passives: the 4.0 mV step 57 to 73 codes,
+  the gain test 0.31 to 0.48%, the ramp start up to 0.26 code at ff,
+  1.62 V, 85 C, where no row binds it). The CI rows above hold the zero
+  code over 20 samples and the gain test at the three corners on this
+  design.
 
 Transfer
 --------
@@ -288,7 +299,7 @@ Transfer
 
 Codes against the detector step at the three corners, from the model with
 each corner's block figures (lines), and the transistor channel's zero-test
-and 4.0 mV codes (points), from ``make datasheet-plots`` on 3216638.
+and 4.0 mV codes (points), from ``make datasheet-plots`` on bfdf4c5.
 
 Noise
 -----
@@ -298,8 +309,8 @@ Noise
 Input-referred noise density of the preamplifier and input network on the
 difference that the sampler takes, with both sides of the sampler as load and
 X floating, at the three corners, detector noise excluded (noise bench in
-``make datasheet-plots`` on 3216638, .noise on the schematic preamplifier and
-the extracted sampler). The specification binds it at 40 kHz. The noise row
+``make datasheet-plots`` on bfdf4c5, .noise on the extracted preamplifier,
+input network and sampler). The specification binds it at 40 kHz. The noise row
 takes the worse of the two static phases of the sampler (clamp closed, and X
 and H floating together), which agree to within 0.01 nV/rtHz.
 
@@ -315,30 +326,32 @@ every period of a long record and converts it (``make noise-histogram``,
 not included.
 
 At tt the sampled noise on the held difference HP - HN is 346 uV rms
-(preamplifier 308, clamp kT/C 40, hold kT/C 32, ramp 50, sense amplifier's
-input stage 141), which is 0.30 code, or 18.5 uV rms at the detector for the
+(preamplifier 307, clamp kT/C 40, hold kT/C 32, ramp 50, sense amplifier's
+input stage 143), which is 0.30 code, or 18.5 uV rms at the detector for the
 code of one period. With the code's quantisation, the dark and the 4.0 mV
-codes spread 0.44 and 0.46 code rms over 100,000 periods each. At the
-detector's 1 kV/W the NEP is 18.4 pW/rtHz at 40 kHz and 18.5 nW rms for the
-code of one period (``make noise-histogram`` on 3216638,
-``runs/noise_histogram.txt``; model, with the block figures of a model bench
-run on the extracted sampler and sense amplifier).
+codes spread 0.42 and 0.45 code rms over 100,000 periods each. At the
+detector's 1 kV/W the NEP is 18.3 pW/rtHz at 40 kHz and 18.5 nW rms for the
+code of one period (``make noise-histogram`` on bfdf4c5,
+``runs/noise_histogram.txt``; model, with the block figures of the model
+bench run of ``make datasheet-plots`` on bfdf4c5, on the extracted blocks).
 
 Supply and reference rejection
 ------------------------------
 
 Rejection of a supply ripple at 40 kHz, referred to the detector, on the held
 difference HP - HN with X and H floating behind the closed hold gates (psrr
-bench, .ac): 67.63 to 67.64 dB at the three corners, against the 60 dB of the
-row psrr_db (CI run of 3216638; schematic preamplifier and input network,
-extracted sampler). A supply ripple reaches both outputs alike, and only the
-preamplifier's and the two sides' mismatch turn it into a difference. The
-ramp and the sense amplifier are not in this figure.
+bench, .ac): 63.53 to 63.55 dB at the three corners, against the 60 dB of the row
+psrr_db (CI run of bfdf4c5; extracted preamplifier, input network and sampler). A
+supply ripple reaches both outputs alike, and only the preamplifier's and
+the two sides' asymmetry turn it into a difference. On the schematics the
+same bench reads 67.6 dB; the drawn preamplifier and input network take it
+to 63.5 dB, and the cause is not found (design notes, Supply rejection of
+the drawn blocks). The ramp and the sense amplifier are not in this figure.
 
 A 40 kHz ripple of 10 mV amplitude on VCMH locked to the chop, through the off
 sample, the on sample and the conversion of a dark pair, moves the converted
-difference HN - HP by 0.005 code at tt, and the code not at all (ripple bench
-in the CI run of 3216638, transistors). During the acquisition VCMH reaches
+difference HN - HP by 0.009 code at tt, and the code not at all (ripple
+bench in the CI run of bfdf4c5, transistors). During the acquisition VCMH reaches
 both sides alike, and after the on sample both hold capacitors float on equal
 capacitors.
 
@@ -352,11 +365,11 @@ Power and area
      - Figure at tt
      - Source
    * - VDD, analog channel (row channel_power)
-     - 107.66 uW
-     - step bench, average over the 4.0 mV step's period, CI run of 3216638
-       (transistors, extracted sense amplifier and sampler)
+     - 134.33 uW
+     - step bench, average over the 4.0 mV step's period, CI run of bfdf4c5
+       (transistors, extracted blocks, bias and drivers schematic)
    * - VCMH
-     - 0.055 uA drawn
+     - 0.056 uA drawn
      - the same run
    * - VCMI
      - 0.000 uA in normal mode (about 1 pA); about 4 uA in the on half of
@@ -368,8 +381,8 @@ Power and area
    * - control, digital supply
      - 110 uW at the flow's slow corner, 157 uW at its fast corner, with the
        stock flow's default switching activity (64% of it the clock tree)
-     - report_power of the routed control in the flow bench, CI run of
-       3216638; not a figure at tt
+     - report_power of the routed control in the flow bench, CI run of bfdf4c5;
+       not a figure at tt
 
 The row channel_power holds the current from VDD of the analog channel only.
 The control draws nothing in the transistor benches (d_cosim) and runs on the
@@ -381,15 +394,29 @@ digital supply.
    * - Block
      - Size
      - Area
-   * - sense amplifier (drawn)
+   * - sense amplifier
      - 32.0 um by 84.9 um
      - 2717 um2
-   * - sampler, both sides (drawn)
+   * - sampler, both sides
      - 179.0 um by 137.3 um
      - 24578 um2
+   * - preamplifier
+     - 183.0 um by 164.3 um
+     - 30067 um2
+   * - ramp with its twin
+     - 103.35 um by 138.38 um
+     - 14302 um2
+   * - input network
+     - 340.67 um by 170.25 um
+     - 57999 um2
+
+The bias and the drivers are not drawn yet.
 
 .. image:: sense_amp_layout.png
 .. image:: sampler_layout.png
+.. image:: preamp_layout.png
+.. image:: ramp_layout.png
+.. image:: input_mux_layout.png
 
 Control
 -------
@@ -397,7 +424,7 @@ Control
 The control goes through the stock OpenROAD flow on sky130hd by one script
 (``flow/run.sh``) at 25 MHz, with the slow and fast corners and a 5% derate.
 
-In the CI run of 3216638 the routed control had a worst setup slack of
+In the CI run of bfdf4c5 the routed control had a worst setup slack of
 9.21 ns, a worst hold slack of 0.10 ns and no routing or DRC violations (flow
 bench, rows flow_setup_slack, flow_hold_slack and flow_violations).
 

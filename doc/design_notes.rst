@@ -590,6 +590,13 @@ samples, the 50 resolve samples and the gain runs, and set the end.
   reset at 1.01 us instead of 4.01 us, 3 us less in every channel
   transient, and the noise bench's step transients end at 12 us, 10 us
   after the step, where the outputs have settled to 0.1% within 4.5 us.
+  The codes, the held levels, the power, the trim at tt and two zero
+  samples read as before (``signoff sim`` on the tree of bfdf4c5), the gain
+  test 0.295% against 0.300%. The third CI run (bfdf4c5, a clean clone with
+  an empty HOME, nothing else running) took 26.3 minutes and 10724
+  CPU-seconds and ended SIGNOFF PASS on all six configurations: the
+  channel's spec check took 1347 s, its second phase of runs started at
+  847 s instead of 1034 s, and its planted faults took 88 s.
 
 Model and trim
 --------------

@@ -38,54 +38,65 @@ ngspice's d_cosim.
 
 ## Results
 
-The sense amplifier and the sampler (both sides) are drawn (`layout/`), DRC and LVS clean, and
-every bench that contains them simulates the netlists that signoff extracts from their layouts
-(capacitance only). The other blocks are still schematics. The control acts through d_cosim.
-Figures come from the CI run of `.ci/run` on a clean clone of commit 3216638 with an empty HOME
-and nothing else running, where all three configurations ended SIGNOFF PASS, except where the
-table names another run. That run took 24.2 minutes (164 CPU-minutes on 8 cores). The pending
-list holds one project row, the sense amplifier's MIM top metal (design notes, MIM plate
-capacitance). The datasheet is `doc/datasheet.rst`.
+The five blocks that carry the signal are drawn (`layout/`): the sense amplifier, the sampler
+(both sides), the preamplifier, the ramp with its twin and the input network. Each is DRC and LVS
+clean in its own configuration, and every bench that contains them simulates the netlists that
+signoff extracts from their layouts (capacitance only), the preamplifier's and the input network's
+with the fingers of each transistor joined into one device (`layout/merge_fingers.py`). The bias
+and the drivers are still schematics. The control acts through d_cosim. Figures come from the CI
+run of `.ci/run` on a clean clone of commit bfdf4c5 with an empty HOME and nothing else running,
+where all six configurations ended SIGNOFF PASS, except where the table names another run. That
+run took 26.3 minutes (182 CPU-minutes on 8 cores). The pending list is empty. The datasheet is
+`doc/datasheet.rst`.
 
 | Figure | Limit | Result | Run | Netlist |
 |---|---|---|---|---|
-| 4.0 mV step, typical | 58 to 70 codes | 65 | CI, step bench at tt | extracted sense amplifier and sampler, other blocks schematic |
-| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 69 (slow_cold) | CI, step bench | extracted sense amplifier and sampler, other blocks schematic |
-| 4.0 mV step, eight crossed corners | 32 to 128 codes | 57 (ss, 1.62 V, -40 C, RC low; ff, 1.62 V, 85 C, RC low) to 73 (ff, 1.98 V, 85 C, RC high) | `make crossed-corners` on 3216638, `runs/crossed_corners.txt` | extracted sense amplifier and sampler, other blocks schematic |
-| Channel power from VDD, tt, bench bias excluded | at most 220 uW | 107.66 uW | CI, step bench at tt | extracted sense amplifier and sampler, other blocks schematic |
-| Input-referred noise at 40 kHz on the sampled difference, -40 to 85 C, worse of the sampler's two static phases | at most 35 nV/rtHz | 15.15 to 21.33 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | schematic preamplifier and input network, extracted sampler |
-| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.36 | CI, noise bench | the same |
-| Preamplifier differential gain with the sampler's load, -40 to 85 C | 47.5 to 52.5 | 48.39 to 51.47 | CI, noise bench (.ac) | the same |
-| Supply rejection at 40 kHz on HP - HN, referred to the detector | at least 60 dB | 67.63 to 67.64 dB | CI, psrr bench (.ac) | the same |
-| Code shift from a 10 mV, 40 kHz ripple on VCMH, tt | at most 1 code | 0.005 code (same code) | CI, ripple bench | extracted sense amplifier and sampler, other blocks schematic |
-| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 30 to 36 | CI, zero bench | extracted sense amplifier and sampler, other blocks schematic |
-| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 29 to 36, mean 32.68, sigma 1.71; the mean 9.74 sigma above 16 and 8.95 sigma below 48 | `make zero-mismatch` on 3216638, `runs/zero_mismatch.txt` | extracted sense amplifier and sampler, other blocks schematic |
-| Sense amplifier resolves 1 mV beyond its offset, worse of the two crossing levels, slow_cold, 50 samples | at most 10 ns | 2.27 to 2.61 ns | CI, resolve bench | extracted sense amplifier |
-| Gain test against detector gain | at most 2% | 0.376 to 0.397% | CI, gain bench | extracted sense amplifier and sampler, other blocks schematic |
-| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.376% | CI, gain bench | extracted sense amplifier and sampler, other blocks schematic |
-| Gain test, eight crossed corners | at most 2% | 0.31 to 0.48%, and the same with VCMI 1% low | `make crossed-corners` on 3216638 | extracted sense amplifier and sampler, other blocks schematic |
-| Gain test over 20 mismatch samples, tt | at most 2% | 0.14 to 0.64%, sigma 0.14% | `make gain-mismatch` on 3216638, `runs/gain_mismatch.txt` | extracted sense amplifier and sampler, other blocks schematic |
-| Model's 4.0 mV code against the transistors | at most 2 codes | 0 at all three corners | CI, model bench | model; extracted sense amplifier and sampler, other blocks schematic |
-| 4.0 mV step after trim | 62 to 66 codes | 63.96 (fast_hot) to 65 (tt) | CI, model bench | extracted sense amplifier and sampler, other blocks schematic |
-| Sampled noise and NEP, tt | none | 0.30 code rms without quantisation (346 uV on HP - HN, 18.5 uV at the detector), 0.44 code rms of the dark code; NEP 18.4 pW/rtHz at 40 kHz | `make noise-histogram` on 3216638, `runs/noise_histogram.txt` | model (estimate from .noise) |
-| Ramp start against VCMH minus 32 codes, after code-0 and code-255 conversions, every corner | at most 0.25 code | 0.038 (tt) to 0.082 (fast_hot) | CI, ramp bench | schematic ramp, extracted sampler and sense amplifier |
-| Ramp start, eight crossed corners | none (the row binds the three locked corners) | 0.00 to 0.26 code (ff, 1.62 V, 85 C), the same in every period and removed by the zero trim (design notes, Crossed corners) | `make crossed-corners` on 3216638 | schematic ramp, extracted sampler and sense amplifier |
+| 4.0 mV step, typical | 58 to 70 codes | 65 | CI, step bench at tt | extracted blocks, bias and drivers schematic |
+| 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 71 (slow_cold) | CI, step bench | the same |
+| 11.76 mV step (near code 220), every corner | none; the model must follow the transistors | @FULLSCALE@ | `make full-scale` on @REC@, `runs/full_scale.txt` | transistors as above; model from the model bench's figures |
+| Channel power from VDD, tt, bench bias excluded | at most 220 uW | 134.33 uW | CI, step bench at tt | extracted blocks, bias and drivers schematic |
+| Input-referred noise at 40 kHz on the sampled difference, -40 to 85 C, worse of the sampler's two static phases | at most 35 nV/rtHz | 15.16 to 21.18 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | extracted preamplifier, input network and sampler, bias schematic |
+| Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.31 | CI, noise bench | the same |
+| Preamplifier's differential noise at 40 kHz, -40 to 85 C | at most 35 nV/rtHz | 15.04 to 21.33 (worst slow_cold, 85 C) | CI, preamp configuration | extracted preamplifier, bias and input network schematic |
+| Preamplifier differential gain with the sampler's load, -40 to 85 C | 47.5 to 52.5 | 49.01 to 50.28 | CI, noise bench (.ac) | extracted preamplifier, input network and sampler |
+| Preamplifier compression of a 12.0 mV step against its small-signal gain, -40 to 85 C | within 2% | 0.87 to 1.54% (worst slow_cold, -40 C) | CI, noise bench (transient) | the same |
+| Supply rejection at 40 kHz on HP - HN, referred to the detector | at least 60 dB | 63.53 to 63.55 dB | CI, psrr bench (.ac) | the same |
+| Code shift from a 10 mV, 40 kHz ripple on VCMH, tt | at most 1 code | 0.009 code (same code) | CI, ripple bench | extracted blocks, bias and drivers schematic |
+| Zero code before trim, slow_cold, 20 mismatch samples | 16 to 48 | 29 to 35 | CI, zero bench | the same |
+| Zero code before trim, slow_cold, 60 mismatch samples | 16 to 48 | 29 to 36, mean 32.68, sigma 1.71 | `make zero-mismatch` on 3216638, `runs/zero_mismatch.txt`, before the preamplifier, the ramp and the input network were drawn and the preamplifier changed | extracted sense amplifier and sampler, other blocks schematic |
+| Sense amplifier resolves 1 mV beyond its offset, worse of the two crossing levels, slow_cold, 50 samples | at most 10 ns | 2.28 to 2.61 ns | CI, resolve bench | extracted sense amplifier |
+| Gain test against detector gain | at most 2% | 0.286 to 0.326% | CI, gain bench | extracted blocks, bias and drivers schematic |
+| Gain test with VCMI 1% low, TEST_IN following it, tt | at most 2% | 0.297% | CI, gain bench | the same |
+| Divider ratio of the gain test against 1/100, switch included, 20 mismatch samples, every corner | within 0.2% | -0.077 to +0.043% | CI, input_mux configuration | extracted input network |
+| Model's 4.0 mV code against the transistors | at most 2 codes | 0 at all three corners | CI, model bench | model; extracted blocks, bias and drivers schematic |
+| 4.0 mV step after trim | 62 to 66 codes | 63.98 (tt) to 65.11 (fast_hot) | CI, model bench | extracted blocks, bias and drivers schematic |
+| Sampled noise and NEP, tt | none | 0.30 code rms without quantisation (346 uV on HP - HN, 18.5 uV at the detector), 0.42 code rms of the dark code; NEP 18.3 pW/rtHz at 40 kHz | `make noise-histogram` on @REC@, `runs/noise_histogram.txt` | model (estimate from .noise) |
+| Ramp start against VCMH minus 32 codes, after code-0 and code-255 conversions, every corner | at most 0.25 code | 0.0005 (tt) to 0.049 (slow_cold) | CI, ramp configuration | extracted ramp, sampler and sense amplifier |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
 | Logic bench failures and unknowns, against the model's vectors | 0 | 0 and 0 | CI, logic bench (Icarus) | RTL |
 | Control through the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 9.21 ns, hold 0.10 ns, 0 violations | CI, flow bench | routed sky130hd |
-| Sense amplifier offset without mismatch, both crossing levels, every corner | -0.5 to +0.5 mV | -0.17 (fast_hot) to -0.02 mV | CI, sense_amp configuration | extracted sense amplifier |
+| Sense amplifier offset without mismatch, both crossing levels, every corner | -0.5 to +0.5 mV | -0.18 (fast_hot) to -0.03 mV | CI, sense_amp configuration | extracted sense amplifier |
 | Sampler pedestal of HP - HN at zero input, every corner | -1 to +1 mV | -0.0001 mV | CI, sampler configuration | extracted sampler and sense amplifier |
 | The same pedestal at 1.62 and 1.98 V, -40 and 85 C, every corner | -1 to +1 mV | -0.0002 to -0.00002 mV | CI, sampler configuration | extracted sampler and sense amplifier |
-| Ratio mismatch of the two sides, the same runs | none | -0.24 to +0.35% | CI, sampler configuration | extracted sampler and sense amplifier |
-| Capacitance between a MIM unit's plates beyond the kit's model | none | 3.29 fF (0.33%) with the narrow top contact, 43.93 fF with the full one | `make mim-unit` on 333cdff | extracted lone unit |
-| DRC and LVS, sense amplifier and sampler | zero errors, match | clean, match | CI, both block configurations | layout |
-| Planted faults (start-up gate, preamplifier degeneration, counting after the crossing, crossed pair gate) | caught | all four caught | CI, channel and sense_amp configurations | schematic, RTL and layout |
+| DRC and LVS of the five drawn blocks | zero errors, match | clean, match | CI, the five block configurations | layout |
+| Planted faults (start-up gate, preamplifier degeneration, counting after the crossing, crossed pair gate, R_bot unit slip) | caught | all five caught | CI, channel, sense_amp and input_mux configurations | schematic, RTL and layout |
 
-The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 179.0 um by
-137.3 um (sampler with both sides, 24578 um2).
+Records made on 3216638, before this preamplifier and the three newer drawings, stay in `runs/`
+and in the datasheet with their commit: the zero code over 60 samples, the gain test over 20
+samples and the eight crossed corners. They are not rerun on this design.
+
+| Drawn block | Size | Area |
+|---|---|---|
+| sense amplifier | 32.0 um by 84.9 um | 2717 um2 |
+| sampler, both sides | 179.0 um by 137.3 um | 24578 um2 |
+| preamplifier | 183.0 um by 164.3 um | 30067 um2 |
+| ramp with its twin | 103.35 um by 138.38 um | 14302 um2 |
+| input network | 340.67 um by 170.25 um | 57999 um2 |
 
 ![sense amplifier](doc/sense_amp_layout.png) ![sampler](doc/sampler_layout.png)
+![preamplifier](doc/preamp_layout.png) ![ramp](doc/ramp_layout.png)
+![input network](doc/input_mux_layout.png)
 
 ## Tools
 
@@ -96,7 +107,7 @@ The drawn blocks measure 32.0 um by 84.9 um (sense amplifier, 2717 um2) and 179.
 | Icarus Verilog 13 | the control in d_cosim and the logic bench |
 | Yosys with read_slang | synthesis check of the control |
 | SKY130A under `$PDK_ROOT` | device models, device generators and rule decks |
-| Magic 8.3 | draws the sense amplifier and the sampler from the kit's device generators (`layout/*.tcl`) |
+| Magic 8.3 | draws the five drawn blocks from the kit's device generators (`layout/*.tcl`), and extracts them inside `signoff` |
 | Netgen and KLayout | LVS and DRC inside `signoff`; KLayout's Python module draws the layout pictures |
 | Python 3 with the packages in `requirements.txt` | sizing scripts, tables, the model, the trim procedure, plots and tests; pygmid's `Lookup` reads the gm/ID tables |
 | OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the control through the stock sky130hd flow (`flow/run.sh`); the flow's own scripts take PyYAML from `$PYTHON_EXE` or the system Python |
