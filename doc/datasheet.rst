@@ -65,7 +65,7 @@ at tt, so the pair stays in saturation over the whole swing, and a 12.0 mV
 step falls short of the small-signal gain by 0.87 to 1.54% over the corners
 and temperatures (row preamp_compression, limit 2%). The model takes the
 shortfall at 4.0 and 12.0 mV from the noise bench, so its codes follow the
-transistors to full scale (``make full-scale``).
+transistors near full scale within 2 to 3 codes (``make full-scale``).
 
 Pins
 ----
@@ -273,9 +273,11 @@ excluded.
 
 Longer runs, recorded under ``runs/`` with the commit each ran on:
 
-- ``runs/full_scale.txt``, ``make full-scale`` on bfdf4c5: an 11.76 mV
-  detector step, about code 220, at the three corners, transistors against
-  the model. @FS@
+- ``runs/full_scale.txt``, ``make full-scale`` on 51f0b0f: an 11.76 mV
+  detector step, about code 220, at the three corners. The transistors read
+  187, 206 and 170 codes above the zero code at tt, slow_cold and fast_hot,
+  and the model 2, 2 and 3 codes fewer (design notes, Model near full
+  scale).
 - ``runs/noise_histogram.txt``, ``make noise-histogram`` on bfdf4c5: the
   sampled noise (Noise, below; model).
 - Recorded on 3216638, before the preamplifier's second stage changed and

@@ -671,6 +671,21 @@ Supply rejection and sampled noise of one output
   sense amplifier's input stage 141 uV, and 0.44 code rms over 100,000
   periods with the code's quantisation.
 
+Model near full scale
+  The model applies the preamplifier's shortfall, read by the noise bench
+  at 4.0 and 12.0 mV, to the held step. At 11.76 mV it reads 2, 2 and 3
+  codes fewer than the transistors at tt, slow_cold and fast_hot (187, 206
+  and 170 codes; ``make full-scale`` on 51f0b0f with the model bench runs of
+  ``make datasheet-plots`` on bfdf4c5). The transistors' held step is
+  220.69 mV at tt against 75.04 mV at 4.0 mV, 2.941 times for 2.940 times
+  the step, so the sampled path as a whole is linear within 0.05%, while
+  the preamplifier alone falls 1.07% short at 12.0 mV and the model's held
+  step falls 1.3% short. Some part of the sampled path after the
+  preamplifier must rise by about as much, perhaps the sampler's ratio
+  through the switches' voltage-dependent junctions, which the model takes
+  as one number from a 78 mV step. This is not traced yet. Without the
+  compression term the model's held step at 11.76 mV would be 0.4% low.
+
 Control through the flow
 ------------------------
 

@@ -53,7 +53,7 @@ run took 26.3 minutes (182 CPU-minutes on 8 cores). The pending list is empty. T
 |---|---|---|---|---|
 | 4.0 mV step, typical | 58 to 70 codes | 65 | CI, step bench at tt | extracted blocks, bias and drivers schematic |
 | 4.0 mV step, every corner | 32 to 128 codes | 59 (fast_hot) to 71 (slow_cold) | CI, step bench | the same |
-| 11.76 mV step (near code 220), every corner | none; the model must follow the transistors | @FULLSCALE@ | `make full-scale` on @REC@, `runs/full_scale.txt` | transistors as above; model from the model bench's figures |
+| 11.76 mV step (near code 220), every corner | none | transistors 187 (tt), 206 (slow_cold) and 170 (fast_hot) codes above the zero code; the model reads 2, 2 and 3 codes fewer (design notes, Model near full scale) | `make full-scale` on 51f0b0f, `runs/full_scale.txt` | transistors as above; model from the model bench runs of `make datasheet-plots` on bfdf4c5 |
 | Channel power from VDD, tt, bench bias excluded | at most 220 uW | 134.33 uW | CI, step bench at tt | extracted blocks, bias and drivers schematic |
 | Input-referred noise at 40 kHz on the sampled difference, -40 to 85 C, worse of the sampler's two static phases | at most 35 nV/rtHz | 15.16 to 21.18 (worst slow_cold, 85 C) | CI, noise bench (.noise estimate) | extracted preamplifier, input network and sampler, bias schematic |
 | Input-referred noise, tt (stretch) | at most 20 nV/rtHz | 18.31 | CI, noise bench | the same |
@@ -70,7 +70,7 @@ run took 26.3 minutes (182 CPU-minutes on 8 cores). The pending list is empty. T
 | Divider ratio of the gain test against 1/100, switch included, 20 mismatch samples, every corner | within 0.2% | -0.077 to +0.043% | CI, input_mux configuration | extracted input network |
 | Model's 4.0 mV code against the transistors | at most 2 codes | 0 at all three corners | CI, model bench | model; extracted blocks, bias and drivers schematic |
 | 4.0 mV step after trim | 62 to 66 codes | 63.98 (tt) to 65.11 (fast_hot) | CI, model bench | extracted blocks, bias and drivers schematic |
-| Sampled noise and NEP, tt | none | 0.30 code rms without quantisation (346 uV on HP - HN, 18.5 uV at the detector), 0.42 code rms of the dark code; NEP 18.3 pW/rtHz at 40 kHz | `make noise-histogram` on @REC@, `runs/noise_histogram.txt` | model (estimate from .noise) |
+| Sampled noise and NEP, tt | none | 0.30 code rms without quantisation (346 uV on HP - HN, 18.5 uV at the detector), 0.42 code rms of the dark code; NEP 18.3 pW/rtHz at 40 kHz | `make noise-histogram` on bfdf4c5, `runs/noise_histogram.txt` | model (estimate from .noise) |
 | Ramp start against VCMH minus 32 codes, after code-0 and code-255 conversions, every corner | at most 0.25 code | 0.0005 (tt) to 0.049 (slow_cold) | CI, ramp configuration | extracted ramp, sampler and sense amplifier |
 | Bias start-up current | at least 1 uA | 1.81 uA (slow_cold) | CI, startup bench | schematic |
 | Bias settling after the supply ramp | at most 20 us | 2.8 us (slow_cold) | CI, startup bench | schematic |
