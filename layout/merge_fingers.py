@@ -40,12 +40,11 @@ def merge(text):
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
     groups = {}
-    order = []
     kept = []
     devices = 0
     for line in lines:
         words = line.split()
-        if not words or not words[0][0] in "xX" or len(words) < 6 or not MOSFET.match(words[5]):
+        if not words or words[0][0] not in "xX" or len(words) < 6 or not MOSFET.match(words[5]):
             kept.append(line)
             continue
         devices += 1
@@ -60,7 +59,6 @@ def merge(text):
         key = (model, gate, bulk, ends, values["w"], values["l"])
         if key not in groups:
             groups[key] = {"name": name, "fingers": 0, "area": {}, "perimeter": {}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["fingers"] += 1
@@ -83,7 +81,7 @@ def merge(text):
                        f"as={area.get(second, 0.0) if second != first else 0.0:.6g} "
                        f"ps={perimeter.get(second, 0.0) if second != first else 0.0:.6g} "
                        f"w={width * fingers:.6g} l={length:.6g} nf={fingers}")
-    return "\n".join(written) + "\n", devices, len(order)
+    return "\n".join(written) + "\n", devices, len(groups)
 
 
 def main():

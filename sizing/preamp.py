@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.common import (FINGER, RESISTOR_W, UNIT_CURRENT, UNIT_L, UNIT_W, density_for, device,  # noqa: E402
+from sizing.common import (FINGER, RESISTOR_W, UNIT_CURRENT, UNIT_L, UNIT_W, device,  # noqa: E402
                            gate_voltage, junctions, mim_side, mosfet, resistor_length, show, unit_gate)
 
 BOLTZMANN = 1.380649e-23
